@@ -1,0 +1,58 @@
+pump bench: enable, 100 uA load, load step, disable
+* ----------------------------------------------------------------------------
+* pump.sp  whole-pump bench through enable and disable
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/pump_core.spice
+.include $ROOT/spice/pump_top.spice
+.include $ROOT/build/control/pump_control.spice
+
+* ---------------------------------------------------------------- supplies ---
+vsupply vdd_pin 0   pwl(0 0 20n {vdd})
+rsupply vdd_pin vdd 0.5
+
+* ---------------------------------------------------------------- stimulus ---
+* 100 MHz clock, control inputs through 50 Ohm with 100 ps edges
+vclock  clock_pin  0 pulse(0 {vdd} 25n 100p 100p 4.9n 10n)
+rclock  clock_pin  clock  50
+vreset  reset_pin  0 pwl(0 0 40n 0 40.1n {vdd})
+rreset  reset_pin  reset_n 50
+venable enable_pin 0 pwl(0 0 60n 0 60.1n {vdd} 5u {vdd} 5.0001u 0)
+renable enable_pin enable 50
+
+xtop clock reset_n enable vout ready vdd 0 pump_top
+
+* -------------------------------------------------------------------- load ---
+* 100 uA sink, stepped to zero at 4 us; it fades below 0.3 V so that a
+* discharged output is never pulled negative
+cload   vout      0 20p
+vload   vout      vout_sink 0
+vloadon load_on   0 pwl(0 1 4u 1 4.001u 0)
+bsink   vout_sink 0 i = 100u * v(load_on) * min(1, max(0, v(vout_sink) / 0.3))
+
+* ------------------------------------------------------------ measurements ---
+.save v(vout) v(enable) v(vdd_pin) i(vsupply) i(vload) v(ready)
+.save v(xtop.xcore.xstage1.plate_a) v(xtop.xcore.xstage1.plate_b)
+.save v(xtop.xcore.xstage2.plate_a) v(xtop.xcore.xstage2.plate_b)
+.save v(xtop.xcore.xstage3.plate_a) v(xtop.xcore.xstage3.plate_b)
+.save v(xtop.xcore.xstage4.plate_a) v(xtop.xcore.xstage4.plate_b)
+
+.options method=gear klu
+.control
+set t_enable      = 60n
+set t_loaded_from = 3.5u
+set t_loaded_to   = 4u
+set t_noload_from = 4.8u
+set t_disable     = 5u
+set t_idle_from   = 6.3u
+set t_stop        = 6.5u
+
+* Every node starts at 0 V with the stack discharged; the middle nodes of
+* the series plate capacitors have no DC path, so no operating point is taken.
+tran 0.5n $t_stop uic
+.endc
+
+.include $ROOT/benches/pump_measure.spice
+.include $ROOT/build/stress/pump_stress.spice
+
+.end

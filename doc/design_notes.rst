@@ -1,0 +1,150 @@
+=====================================
+fatstage-pump design notes
+=====================================
+
+Each design failure met while building the pump is kept here with its cause
+and its fix. Figures come from schematic simulations in ngspice, either block
+benches run while designing or the pump bench (benches/pump.sp) through
+``signoff sim``. Block benches are not part of the repository.
+
+1. Pump core
+============
+
+1.1 Kit p-well diode stalls the simulator
+-----------------------------------------
+
+The kit's pw2dn diode, placed between the isolated p-well (stage input) and
+the deep n-well (stage output), drove ngspice to femtosecond time steps, and
+20 ns of a core bench did not finish in 5 minutes. As ngspice reads the
+model, its series resistance divided by the drawn area is about 15 pOhm, so
+the diode adds an internal node with a conductance near 1e11 S between two
+live nodes. The first pump bench stalled the same way at 91 ns. The junction
+is carried in pump_stage and pump_stage_stacked as its kit capacitance at
+1.4 V reverse bias (24 fF). The junction never conducts forward in normal
+operation, because the stage output stays above its input, and the one-tau
+discharge keeps that order while the stack falls. The substrate diode
+(ps2dn) keeps the kit model, because one of its ends is the ground node.
+
+1.2 Guessed initial voltages latch the stack
+--------------------------------------------
+
+A core bench started from .ic values near the expected stage voltages came up
+with one plate of each stage held high, and plate pairs of 3.16 V. A
+cross-coupled stage has a second stable state when its plates start apart.
+Every bench starts from a discharged stack (uic, all nodes at 0 V), as the
+pump does after reset.
+
+1.3 Period-two state at ff_hot
+------------------------------
+
+With plates driven from ideal sources at ff, 1.9 V and 125 C, the stack ran
+balanced for 1.4 us and then fell into a state in which v1 to v3 alternate
+by up to 1.4 V from one half period to the next, with plate pairs of 2.5 to
+2.76 V. The plates of neighbouring stages meet on nodes of a few tens of fF.
+About 0.9 pF of MIM decoupling was added on v1, v2 and v3 in pump_core (two
+units in series on v2 and v3, which stand above the 5 V range of one MIM).
+A first block run with the decoupling still showed 2.49 V at ff, so this
+failure is not closed; see signoff/pending.
+
+1.4 Ripple from reverse conduction
+----------------------------------
+
+With ideal drives crossing low (50 ps gap, 0.5 ns edges) the core bench gave
+75 mV of ripple at tt, above the 60 mV row, because both PMOS switches
+conduct back from vout while both plates of a stage are low. With the real
+phase generator and drivers, whose plates cross at about 43 % of the swing,
+the pump bench gave 15.6 mV at tt. The ripple row is judged on the real
+drivers only.
+
+2. Drive path
+=============
+
+2.1 Plate edges too slow
+------------------------
+
+The first-cut final inverter (nfet 60 um, pfet 150 um) gave a 1.11 ns rise
+and a 0.80 ns fall into 12 pF, against a 0.5 ns target, because the pfet
+carries about 140 uA/um against 390 uA/um for the nfet. The chain was doubled
+to 120/320 um at the output.
+
+2.2 Dead time too long
+----------------------
+
+Feedback taken from the phase outputs through delay inverters gave 103 to
+127 ps of dead time at tt, with three gates in the loop. The feedback now
+comes from the NAND outputs, which gives one NAND delay (61 ps at tt).
+
+2.3 Runt phase at an asynchronous stop
+--------------------------------------
+
+With run forcing the phase2 request directly, a run fall up to 0.45 ns after
+a clock falling edge cut phase2 short, and drive2 swung only to 0.5 to
+1.4 V. A 1.6 ns hold on the phase2 request now lets a started pulse finish.
+
+2.4 Hold node pulled below ground
+---------------------------------
+
+The first run hold was a long-gate pfet (0.42/3 um) into two small gates.
+At ss_cold the pump bench put 2.22 V across that pfet, because a falling run
+coupled through its large gate and drove the hold node about 0.5 V below
+ground. The hold now uses a 0.42/0.5 um pfet into a 34 fF MOS capacitor. A
+phase-generator block run gave a node minimum of -0.06 V and a hold of 1.9,
+1.3 and 1.0 ns at ss, tt and ff (1.7, 1.8 and 1.9 V). The run-fall sweep of
+the first cut, which placed run at many points of the clock cycle, has not
+been repeated on this version.
+
+3. Control logic
+================
+
+3.1 Flip-flops lost in synthesis
+--------------------------------
+
+check -assert failed with nets used but not driven, because the mapped cells
+had no pin directions. The Liberty file is now read as a library before
+elaboration.
+
+3.2 Cells the flow refuses
+--------------------------
+
+abc first chose lpflow cells, which are meant for power domains. The
+synthesis script excludes the lpflow and probe cells.
+
+3.3 Set flip-flop node above the rail
+-------------------------------------
+
+In the first pump bench the discharge register, a dfstp_1, lifted an inner
+slave node to 2.31 V as its set released (85 ns at tt), putting 2.29 V across
+a 1.8 V device. A 20 ps step with the trapezoidal rule gave the same peak.
+Set and set-reset flip-flops are excluded in synthesis, so discharge is a
+reset flip-flop with an inverter.
+
+3.4 Logic nets without load
+---------------------------
+
+The same bench reported 2.41 V across a pfet of an o31ai_1, between its
+output and the node inside its series stack, and after the first fix 2.39 V
+inside the pfet stack of an or4b_1. The kit's plain cell netlists carry no
+junction areas, so the inner nodes of series stacks had almost no
+capacitance and no junction to clamp them. Every signal net of the generated
+netlist now carries a wire-load estimate of 2 fF plus 1 fF a pin, and the
+kit cells of the logic are simulated from their extracted layout (each is a
+[[cell]] with parasitics "c" in signoff/pump.toml, and the stress pairs are
+read from the same extracted netlists).
+
+4. Benches
+==========
+
+4.1 Time step capped by the print step
+--------------------------------------
+
+A print step of 10 ps also caps ngspice's internal step, and a 3 us run of
+the logic alone would have taken about 50 minutes. The pump bench uses a
+0.5 ns step and the KLU solver.
+
+4.2 Empty windows measure zero
+------------------------------
+
+A run cut short at 300 ns reported vout_v = 0 rather than a failure, because
+meas averages a window past the end of the data to zero. The measurement
+block now checks that the windows are in order and that the run reached the
+last one before it prints any figure.

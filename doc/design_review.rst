@@ -1,0 +1,114 @@
+==================================
+fatstage-pump design review record
+==================================
+
+The plan was reviewed before design by readers who had only the requirements
+and the plan, and who reported faults they could show with a concrete case.
+A second reading of the plan later added the case R9. Each finding is kept
+below with its severity, the fix and the test or run that covers it. Where a
+covering test is not built yet, the row says so and the item stands in
+signoff/pending.
+
+1. Findings
+===========
+
+The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - In steady pumping the gate-drain pair of every switch holds the plate
+       swing plus the droop of the delivering plate. With plates driven from
+       vdd it reached 2.06 V at ff_hot and 2.10 V at 1.9 V with low MIM
+       capacitance.
+     - serious
+     - Plate drivers on their own rail (vdrive) held below vdd by a
+       segmented header, and 3 pF plates.
+     - stress_1v8 at every corner and plate_pair_v, both from the pump bench.
+       The 1.9 V cap-low crossing run has not been made.
+   * - R2
+     - During start-up and after a re-enable every stage carries the
+       charging current at full swing, and the pair rises to 2.24 to 2.8 V
+       for up to a microsecond.
+     - serious
+     - Soft start. The control logic turns on one header segment every 8
+       cycles.
+     - stress_1v8 through enable at every corner in the pump bench. The
+       re-enable-during-discharge bench is not built yet.
+   * - R3
+     - Reverse charge from the stage-1 recharge pair lifts v0 above vdd on
+       every edge, over the gate-drain limit of a 1.8 V input switch.
+     - serious
+     - A pfet_g5v0d10v5 input switch, 5 pF of MIM on v0 and a pull-down on
+       v0.
+     - stress_1v8 and stress_10v5. The pair list is read from the simulated
+       netlist, so it holds v0, the input switch and its pull-down.
+   * - R4
+     - The plates cross near mid-swing and the recharge pair returns charge
+       that the stage-gain equation does not count.
+     - moderate
+     - Dead time of one NAND delay, the crossing measured, and a
+       reverse-charge term in the model.
+     - The drive path block bench measured crossings of 0.43 (tt), 0.38 (ss)
+       and 0.47 (ff) of the swing. The phases bench and the model are not
+       built yet.
+   * - R5
+     - The PMOS switch was sized for the wrong gate drive. Its Vsg falls to
+       the stage gain, so 10 um gave Ron*C of 1.3 to 1.9 ns.
+     - moderate
+     - PMOS W = 24 um.
+     - vout_1v7 at ss_cold in the pump bench. The model bench (tau_ns) is
+       not built yet.
+   * - R6
+     - Adding the switch resistance in series, as Eq. 4 of the Richard and
+       Savaria paper reads, predicts an output 0.16 V low once transfers
+       settle.
+     - moderate
+     - The model uses the settled form and reports Eq. 4 for comparison.
+     - model_vout, not built yet.
+   * - R7
+     - Every run sank 100 uA, so no bench saw the unloaded stack at its
+       highest.
+     - moderate
+     - The pump bench steps the sink to zero and disables from the no-load
+       output.
+     - vout_noload_v and stress_10v5 from the pump bench at every corner.
+   * - R8
+     - A stopped clock blocked disable and left ready high over a drooping
+       output.
+     - moderate
+     - Enable low clears run, ready and the ramp and sets discharge without
+       the clock, and the phase generator parks the phases while run is low.
+     - The Icarus bench of the control logic stops the clock and then drops
+       enable. The ngspice bench of the same case is not built yet.
+   * - R9
+     - With both phases stopped low at disable, each cross-coupled stage
+       latches with one plate on its output and one on its input, and the
+       stage-4 plates were estimated 2.2 to 2.5 V apart from a 9.1 V no-load
+       output at 1.9 V.
+     - serious
+     - The phase generator parks phase1 high and phase2 low while run is
+       low, so the plates keep their levels as the nodes fall together.
+     - See section 2. The pump bench measures stress_1v8 through disable
+       from the no-load output at every corner.
+
+2. Runs made for R9
+===================
+
+A block run of the core with the shutdown block at ff, 1.9 V and 125 C,
+with nominal MIM capacitance and ideal plate drives of 1.79 V, disabled the
+stack from its no-load output (7.6 V here, not the 9.1 V of the case) in two
+ways. With both drives stopped low the largest stage-4 pair after disable
+was 1.59 V. With drive1 parked high it was 1.32 V, but stage 3 reached
+2.64 V on the last edge. The stack was still in the period-two state of
+design note 1.3 before the disable (2.49 V in steady pumping), so these runs
+do not settle the case. The parked-high state was kept because it keeps the
+plate levels, and the case stays open until the pump bench shows stress_1v8
+met through disable at ff_hot.

@@ -1,0 +1,212 @@
+// ----------------------------------------------------------------------------
+// pump_control_tb.sv  self-checking testbench of the control logic
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module pump_control_tb;
+
+  // Edges counted from the first rising clock edge after enable rises
+  localparam int DischargeEdge = 3;
+  localparam int RunEdge       = 4;
+  localparam int StepCycles    = 8;
+  localparam int ReadyCycles   = 200;
+  localparam real HalfPeriod   = 5.0;
+
+  logic       clock = 1'b0;
+  logic       reset_n;
+  logic       enable;
+  logic       run;
+  logic       discharge;
+  logic [7:0] ramp;
+  logic       ready;
+
+  bit clock_running = 1'b0;
+  int failures = 0;
+  int unknown_outputs = 0;
+  int edge_count = 0;
+
+  pump_control dut (
+    .clock     (clock),
+    .reset_n   (reset_n),
+    .enable    (enable),
+    .run       (run),
+    .discharge (discharge),
+    .ramp      (ramp),
+    .ready     (ready)
+  );
+
+  always #(HalfPeriod) if (clock_running) clock = ~clock;
+
+  // ------------------------------------------------------------------------
+  // Reference model and checks
+  // ------------------------------------------------------------------------
+
+  function automatic logic [10:0] expected_outputs(input int edges);
+    int       run_cycles;
+    int       segments;
+    logic [7:0] thermometer;
+    run_cycles = edges - RunEdge;
+    segments   = (run_cycles < 0) ? 0 : run_cycles / StepCycles;
+    if (segments > 8) segments = 8;
+    thermometer = 8'((9'd1 << segments) - 9'd1);
+    return {edges >= RunEdge, edges < DischargeEdge, thermometer,
+            run_cycles >= ReadyCycles};
+  endfunction
+
+  localparam logic [10:0] Cleared = {1'b0, 1'b1, 8'h00, 1'b0};
+
+  task automatic check_outputs(input logic [10:0] want, input string where);
+    logic [10:0] seen;
+    seen = {run, discharge, ramp, ready};
+    for (int i = 0; i < 11; i++)
+      if (seen[i] !== 1'b0 && seen[i] !== 1'b1) unknown_outputs++;
+    if (seen !== want) begin
+      failures++;
+      $display("FAIL %0t %s: run %b discharge %b ramp %b ready %b, expected %b %b %b %b",
+               $time, where, run, discharge, ramp, ready,
+               want[10], want[9], want[8:1], want[0]);
+    end
+  endtask
+
+  // Step to just after the next rising edge and compare with the model.
+  task automatic step_and_check(input int cycles, input string where);
+    repeat (cycles) begin
+      @(posedge clock);
+      #1;
+      edge_count++;
+      check_outputs(expected_outputs(edge_count), where);
+    end
+  endtask
+
+  // Inputs change between edges, away from the rising edge.
+  task automatic raise_enable();
+    @(negedge clock);
+    #1 enable = 1'b1;
+    edge_count = 0;
+  endtask
+
+  task automatic record_edge(input string name, input int seen, input int want);
+    $display("%-14s at edge %3d, expected %3d", name, seen, want);
+    if (seen != want) failures++;
+  endtask
+
+  // ------------------------------------------------------------------------
+  // Stimulus
+  // ------------------------------------------------------------------------
+
+  initial begin
+    int discharge_fall;
+    int rise_run;
+    int rise_ready;
+    int rise_ramp [8];
+
+    // reset with the clock stopped
+    #2 reset_n = 1'b0;
+    #0.01 check_outputs(Cleared, "reset without clock");
+    #3 enable = 1'b1;
+    #0.01 check_outputs(Cleared, "reset low, enable high, no clock");
+
+    // reset held through clock edges
+    clock_running = 1'b1;
+    repeat (5) @(posedge clock);
+    #1 check_outputs(Cleared, "reset low, clock running");
+    @(negedge clock);
+    enable = 1'b0;
+    #1 reset_n = 1'b1;
+    repeat (5) @(posedge clock);
+    #1 check_outputs(Cleared, "enable low, clock running");
+
+    // enable sequence with exact edge counts
+    raise_enable();
+    discharge_fall = 0;
+    rise_run           = 0;
+    rise_ready         = 0;
+    foreach (rise_ramp[k]) rise_ramp[k] = 0;
+    repeat (RunEdge + ReadyCycles + 20) begin
+      step_and_check(1, "enable sequence");
+      if (!discharge && discharge_fall == 0) discharge_fall = edge_count;
+      if (run && rise_run == 0)                  rise_run = edge_count;
+      if (ready && rise_ready == 0)              rise_ready = edge_count;
+      foreach (rise_ramp[k])
+        if (ramp[k] && rise_ramp[k] == 0) rise_ramp[k] = edge_count;
+    end
+    record_edge("discharge low", discharge_fall, DischargeEdge);
+    record_edge("run high", rise_run, RunEdge);
+    foreach (rise_ramp[k])
+      record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + StepCycles * (k + 1));
+    record_edge("ready high", rise_ready, RunEdge + ReadyCycles);
+
+    // count saturates, outputs hold
+    step_and_check(300, "after saturation");
+    if (dut.count !== 8'hff) begin
+      failures++;
+      $display("FAIL count %h, expected ff after 500 cycles of run", dut.count);
+    end
+
+    // enable dropped when ready, then mid-ramp, away from any edge
+    #1.6 enable = 1'b0;
+    #0.01 check_outputs(Cleared, "enable dropped when ready");
+    raise_enable();
+    step_and_check(RunEdge + 3 * StepCycles + 2, "second enable");
+    #2.3 enable = 1'b0;
+    #0.01 check_outputs(Cleared, "enable dropped mid-ramp");
+    repeat (20) @(posedge clock);
+    #1 check_outputs(Cleared, "enable low after mid-ramp drop");
+
+    // re-enable starts the ramp from the beginning
+    raise_enable();
+    step_and_check(RunEdge + ReadyCycles + 4, "re-enable");
+
+    // clock stopped high, then enable dropped
+    @(posedge clock);
+    edge_count++;
+    clock_running = 1'b0;
+    #1 check_outputs(expected_outputs(edge_count), "clock stopped high");
+    if (clock !== 1'b1) begin
+      failures++;
+      $display("FAIL clock did not stop high");
+    end
+    #200 check_outputs(expected_outputs(edge_count), "clock stopped, enable high");
+    enable = 1'b0;
+    #0.01 check_outputs(Cleared, "enable dropped, clock stopped high");
+    #100 check_outputs(Cleared, "enable low, clock stopped high");
+
+    // clock stopped low mid-ramp, then reset_n dropped
+    clock_running = 1'b1;
+    raise_enable();
+    step_and_check(RunEdge + 5 * StepCycles + 3, "enable before stop low");
+    @(negedge clock);
+    clock_running = 1'b0;
+    #50 check_outputs(expected_outputs(edge_count), "clock stopped low");
+    reset_n = 1'b0;
+    #0.01 check_outputs(Cleared, "reset_n dropped, clock stopped low");
+    #50 reset_n = 1'b1;
+    #0.01 check_outputs(Cleared, "reset_n released, clock stopped low");
+    #50 enable = 1'b0;
+    #0.01 check_outputs(Cleared, "enable dropped, clock stopped low");
+
+    // reset_n dropped while running
+    clock_running = 1'b1;
+    raise_enable();
+    step_and_check(RunEdge + 2 * StepCycles, "enable before reset");
+    #3.7 reset_n = 1'b0;
+    #0.01 check_outputs(Cleared, "reset_n dropped while running");
+    repeat (4) @(posedge clock);
+    #1 check_outputs(Cleared, "reset_n low, clock running");
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  // Watchdog against a hung bench
+  initial begin
+    #100us;
+    $display("FAIL watchdog");
+    $display("failures = %0d", failures + 1);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
