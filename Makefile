@@ -17,7 +17,8 @@ all: control stress
 
 # ------------------------------------------------------------------ logic ---
 build/control/pump_control.json: rtl/pump_control.sv flow/synth.tcl
-	yosys -q -c flow/synth.tcl
+	mkdir -p build/control
+	yosys -q -l build/control/synth.log -c flow/synth.tcl
 
 build/control/pump_control.spice: build/control/pump_control.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< -o $@
