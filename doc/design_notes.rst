@@ -131,6 +131,20 @@ kit cells of the logic are simulated from their extracted layout (each is a
 [[cell]] with parasitics "c" in signoff/pump.toml, and the stress pairs are
 read from the same extracted netlists).
 
+3.5 Gates with deep stacks
+--------------------------
+
+With extracted kit cells the pump bench still reported 2.33 V at tt, across
+a pfet of an o31ai_1: the node inside its three-pfet stack rose to 2.33 V
+(0.5 V past vdd, where the extracted junction clamps it) at an input edge
+735 ns into the run. Synthesis now leaves out every gate with three or more
+transistors in series, so the logic is built from two-high stacks and
+flip-flops (67 cells against 57). In the CI run named in README.md the
+largest logic pair fell only to 2.22 V at tt, now between inner nodes of the
+dfrtp_1 flip-flops, and the row stays open after these three attempts. The
+phase generator also reached 2.06 V at ff_hot, where the 1.9 V rail leaves
+0.1 V for any overshoot. The pump core stayed at or under 1.98 V.
+
 4. Benches
 ==========
 
@@ -148,3 +162,13 @@ A run cut short at 300 ns reported vout_v = 0 rather than a failure, because
 meas averages a window past the end of the data to zero. The measurement
 block now checks that the windows are in order and that the run reached the
 last one before it prints any figure.
+
+4.3 Runs lost to the time-out
+-----------------------------
+
+With ten pump runs sharing eight cores each run took over 30 minutes, and
+signoff stopped them at its 30-minute default. The pump bench now sets
+minutes = 75, and its timeline was shortened from 6.5 to 5.1 us: loaded
+window 2.5 to 3 us, sink off at 3 us, no-load window 3.7 to 3.9 us, disable
+at 3.9 us and idle window 4.9 to 5.1 us. Start-up ends by 1.3 us at every
+corner in the earlier runs, so the loaded window still sees a settled output.

@@ -96,19 +96,24 @@ The findings and their coverage are listed in the following table.
      - serious
      - The phase generator parks phase1 high and phase2 low while run is
        low, so the plates keep their levels as the nodes fall together.
-     - See section 2. The pump bench measures stress_1v8 through disable
-       from the no-load output at every corner.
+     - plate_pair_off_v from the pump bench at every corner, and
+       stress_1v8 through disable. See section 2.
 
 2. Runs made for R9
 ===================
 
-A block run of the core with the shutdown block at ff, 1.9 V and 125 C,
-with nominal MIM capacitance and ideal plate drives of 1.79 V, disabled the
-stack from its no-load output (7.6 V here, not the 9.1 V of the case) in two
-ways. With both drives stopped low the largest stage-4 pair after disable
-was 1.59 V. With drive1 parked high it was 1.32 V, but stage 3 reached
-2.64 V on the last edge. The stack was still in the period-two state of
-design note 1.3 before the disable (2.49 V in steady pumping), so these runs
-do not settle the case. The parked-high state was kept because it keeps the
-plate levels, and the case stays open until the pump bench shows stress_1v8
-met through disable at ff_hot.
+Two block runs of the core with the shutdown block at ff_hot (1.9 V, 125 C,
+high MIM capacitance), with ideal plate drives of 1.75 V ramped up over
+0.64 us, disabled the stack from 7.6 V in two ways. With both drives stopped
+low the largest stage-4 pair after disable was 1.55 V (1.70 V in stage 3).
+With drive1 parked high it was 1.46 V in stage 4, but stage 3 reached 2.49 V
+on the parking edge. Both runs were already in the period-two state of the
+design notes (section 1.3) before the disable, with 2.37 V in steady
+pumping, so they neither show nor clear the case.
+
+The whole pump does not enter that state. In the pump bench the stack is
+disabled from its no-load output (8.89 V at ff_hot) with phase1 parked high,
+and the largest plate pair after disable (plate_pair_off_v) was 1.79 V at
+ff_hot, 1.72 V at tt and 1.64 V at ss_cold, against 1.80, 1.72 and 1.62 V in
+steady pumping. The pump bench was not run with both phases stopped low, so
+the original claim of more than 2.0 V is not confirmed.
