@@ -43,8 +43,10 @@ by up to 1.4 V from one half period to the next, with plate pairs of 2.5 to
 2.76 V. The plates of neighbouring stages meet on nodes of a few tens of fF.
 About 0.9 pF of MIM decoupling was added on v1, v2 and v3 in pump_core (two
 units in series on v2 and v3, which stand above the 5 V range of one MIM).
-A first block run with the decoupling still showed 2.49 V at ff, so this
-failure is not closed; see signoff/pending.
+A block run with the decoupling and ideal drives still showed 2.49 V at ff.
+The whole pump, whose header ramps the plate swing at enable, did not enter
+the state: its loaded plate pair was 1.80 V at ff_hot in the CI run named in
+README.md (schematic). The ideal-drive case was not pursued further.
 
 1.4 Ripple from reverse conduction
 ----------------------------------
