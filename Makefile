@@ -11,9 +11,9 @@ export PDK_ROOT
 export TMPDIR := /tmp
 export TERM   ?= xterm
 
-.PHONY: all control stress bench test pytest signoff pending clean control-bench
+.PHONY: all control extracted stress bench test pytest signoff pending clean control-bench crossings steps
 
-all: control stress
+all: control layout extracted stress
 
 # ------------------------------------------------------------------ logic ---
 build/control/pump_control.json: rtl/pump_control.sv flow/synth.tcl
@@ -33,11 +33,22 @@ build/extracted/cells.done: build/control/pump_control.spice signoff/pump.toml
 	signoff extract signoff/pump.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u)
 	touch $@
 
-# ----------------------------------------------------------- stress pairs ---
-build/stress/pump_stress.spice: benches/pump.sp spice/*.spice build/extracted/cells.done scripts/stress_list.py
-	$(PYTHON) scripts/stress_list.py benches/pump.sp spice/*.spice build/extracted/*.spice --root . -o $@
+# The drawn core is simulated from its extraction, so the stress pairs are
+# read from the same netlist.
+build/extracted/pump_core.spice: build/gds/pump_core.gds build/extracted/cells.done signoff/pump.toml
+	signoff extract signoff/pump.toml pump_core
 
-stress: build/stress/pump_stress.spice
+extracted: build/extracted/cells.done build/extracted/pump_core.spice
+
+# ----------------------------------------------------------- stress pairs ---
+STRESS_BENCHES := pump sequence steps
+
+build/stress/%_stress.spice: benches/%.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
+	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . -o $@
+
+stress: $(STRESS_BENCHES:%=build/stress/%_stress.spice)
+
+include layout/layout.mk
 
 # ------------------------------------------------------------------ bench ---
 # The main job: the whole pump at the typical corner, figures printed.
@@ -68,3 +79,20 @@ control-bench:
 	@mkdir -p build/control
 	@iverilog -g2012 -Wall -Wno-timescale -o build/control/pump_control_tb.vvp tb/pump_control_tb.sv rtl/pump_control.sv
 	@vvp -n build/control/pump_control_tb.vvp
+
+# -------------------------------------------------------- records outside CI ---
+# Block benches at the crossings of the ranges, two runs at a time, and the
+# whole pump at ff_hot through a supply dip and a load step.
+CROSSING_BENCHES := core phases shutdown
+CROSSING_CORNERS := ss_cold,ff_hot_1v7,ss_rc_high_cold,ss_rc_high_hot,ff_rc_low_cold,ff_rc_low_hot
+CROSSING_COMMAND := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
+crossings:
+	mkdir -p build
+	$(CROSSING_COMMAND) | tee build/crossings.log
+	$(PYTHON) scripts/crossing_table.py build/crossings.log --benches "$(CROSSING_BENCHES)" \
+		--corners $(CROSSING_CORNERS) --netlist schematic --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
+
+steps: all
+	signoff sim signoff/pump.toml steps --corner ff_hot | tee build/steps.log
+

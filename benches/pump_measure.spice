@@ -48,6 +48,17 @@ meas tran vout_top max v(vout) from=$t_loaded_from to=$t_loaded_to
 meas tran vout_bottom min v(vout) from=$t_loaded_from to=$t_loaded_to
 let ripple_mv = (vout_top - vout_bottom) * 1000
 
+* Drift across the loaded window, from the averages of its first and last
+* fifths, shows that the output had settled.
+let fifth = ($t_loaded_to - $t_loaded_from) / 5
+let early_to = $t_loaded_from + fifth
+let late_from = $t_loaded_to - fifth
+let vout_early = -1
+let vout_late = -1
+meas tran vout_early avg v(vout) from=$t_loaded_from to=$&early_to
+meas tran vout_late avg v(vout) from=$&late_from to=$t_loaded_to
+let vout_drift_mv = abs(vout_late - vout_early) * 1000
+
 * ------------------------------------------------------------------- power ---
 let supply_power = v(vdd_pin) * (0 - i(vsupply))
 let output_power = v(vout) * i(vload)
@@ -142,6 +153,14 @@ if vout_bottom < 0
   echo "measure failed: vout_bottom"
   let missing = missing + 1
 end
+if vout_early < 0
+  echo "measure failed: vout_early"
+  let missing = missing + 1
+end
+if vout_late < 0
+  echo "measure failed: vout_late"
+  let missing = missing + 1
+end
 if supply_w < 0
   echo "measure failed: supply_w"
   let missing = missing + 1
@@ -197,6 +216,7 @@ else
   echo "vout_v = $&vout_v"
   echo "startup_ns = $&startup_ns"
   echo "ripple_mv = $&ripple_mv"
+  echo "vout_drift_mv = $&vout_drift_mv"
   echo "supply_mw = $&supply_mw"
   echo "efficiency_pct = $&efficiency_pct"
   echo "plate_pair_v = $&plate_pair_v"

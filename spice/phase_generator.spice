@@ -17,8 +17,10 @@ XMPSA1 set_a       clock_b    vdd         vdd sky130_fd_pr__pfet_01v8 W=1    L=0
 XMPSA2 set_a       run        vdd         vdd sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  nrd=0.29  nrs=0.29
 XMNSB1 set_b       clock      vss         vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  nrd=0.29  nrs=0.29
 XMNSB2 set_b       run_hold_b vss         vss sky130_fd_pr__nfet_01v8 W=1    L=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  nrd=0.29  nrs=0.29
-XMPSB1 set_b_stack clock      vdd         vdd sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
-XMPSB2 set_b       run_hold_b set_b_stack vdd sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
+XMPSB1 set_b       clock      set_b_stack vdd sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
+XMPSB2 set_b_stack run_hold_b vdd         vdd sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  nrd=0.0725 nrs=0.0725
+XCSA   vdd         set_a_stack vdd        vdd sky130_fd_pr__pfet_01v8 W=1    L=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  nrd=0.29  nrs=0.29
+XCSB   vss         set_b_stack vss        vss sky130_fd_pr__nfet_01v8 W=2    L=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  nrd=0.145 nrs=0.145
 
 * run hold for phase2
 * The phase2 request outlives a falling run by about 1.6 ns, so a stop just

@@ -2,11 +2,7 @@
 * pump_stage_stacked.spice  pump stage with series plate capacitors
 * ----------------------------------------------------------------------------
 
-.subckt pump_stage_stacked vin vout drive1 drive2 vss cplate=0 cmid=0
-
-* cplate is the routing load of each plate and cmid the met3 bottom plate of
-* the upper array on each middle node. Both stay 0 here and are set by
-* pump_core from its wire-load estimates until the core is drawn.
+.subckt pump_stage_stacked vin vout drive1 drive2 vss
 
 * recharge switches, isolated p-well on vin
 XMNA plate_a plate_b vin vin sky130_fd_pr__nfet_01v8_lvt W=6  L=0.15 nf=2
@@ -44,18 +40,5 @@ XCBL0 mid_b   drive2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XCBL1 mid_b   drive2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XCBL2 mid_b   drive2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 XCBL3 mid_b   drive2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-
-* tub junctions, p-well 10 x 6 um in deep n-well 20 x 16 um
-* The kit pw2dn model has a series resistance of 15 pOhm at this area, and
-* between two live nodes it drives ngspice to femtosecond steps. The p-well
-* junction is therefore carried as its kit capacitance at 1.4 V reverse bias.
-CPW  vin vout 24f
-XDNW vss vout sky130_fd_pr__model__parasitic__diode_ps2dn area=320 perim=72
-
-* plate and middle-node routing
-CRA plate_a vss {cplate}
-CRB plate_b vss {cplate}
-CMA mid_a   vss {cmid}
-CMB mid_b   vss {cmid}
 
 .ends pump_stage_stacked

@@ -18,6 +18,7 @@ xsupply ramp0 ramp1 ramp2 ramp3 ramp4 ramp5 ramp6 ramp7 vdd vdrive vss driver_su
 
 * stack
 xcore     v0 v1 v2 v3 vout drive1 drive2 vss pump_core
+xtubs     v0 v1 v2 v3 vout vss pump_tubs
 xshutdown discharge vdd v0 v1 v2 v3 vout vss shutdown
 
 * wire-load estimates

@@ -19,6 +19,7 @@ def test_known_figures(ngspice):
     assert code == 0, log
     assert figures["vout_v"] == pytest.approx(7.0, rel=0.005)
     assert figures["ripple_mv"] == pytest.approx(40, rel=0.02)
+    assert figures["vout_drift_mv"] == pytest.approx(0, abs=1)
     assert figures["supply_mw"] == pytest.approx(1.8, rel=0.005)
     assert figures["efficiency_pct"] == pytest.approx(100 * 7.0 * 100e-6 / 1.8e-3, rel=0.005)
     # the ripple source sits at -20 mV before it starts, so 90 % comes 3 ns late
@@ -28,6 +29,15 @@ def test_known_figures(ngspice):
     assert figures["vout_noload_v"] == pytest.approx(8.0, rel=0.005)
     assert figures["discharge_ns"] == pytest.approx(720, abs=5)
     assert figures["shutdown_ua"] == pytest.approx(1000, rel=0.005)
+
+
+@pytest.mark.parametrize("late, drift", [(7.05, 40), (6.95, 40), (7.1, 80)])
+def test_drift_across_the_loaded_window(ngspice, late, drift):
+    # the output moves linearly from 7 V at 3.5 us to LATE at 4 us, so the
+    # averages of the first and last fifths lie 0.8 of that move apart
+    text = case().replace("1.1u 7 4u 7 4.5u 8", f"1.1u 7 3.5u 7 4u {late} 4.5u 8")
+    code, log, figures = ngspice(text)
+    assert figures["vout_drift_mv"] == pytest.approx(drift, abs=1.5)
 
 
 @pytest.mark.parametrize("amplitudes", [(1.9, 1.2, 1.3, 1.4), (1.2, 1.3, 1.4, 1.9)])
