@@ -94,5 +94,6 @@ tran 10p $t_stop
 .endc
 
 .include $ROOT/benches/phases_measure.spice
+.include $ROOT/build/stress/phases_stress.spice
 
 .end

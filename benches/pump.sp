@@ -32,10 +32,10 @@ bsink   vout_sink 0 i = 100u * v(load_on) * min(1, max(0, v(vout_sink) / 0.3))
 
 * ------------------------------------------------------------ measurements ---
 .save v(vout) v(enable) v(vdd_pin) i(vsupply) i(vload) v(ready)
-.save v(xtop.xcore.xstage1.plate_a) v(xtop.xcore.xstage1.plate_b)
-.save v(xtop.xcore.xstage2.plate_a) v(xtop.xcore.xstage2.plate_b)
-.save v(xtop.xcore.xstage3.plate_a) v(xtop.xcore.xstage3.plate_b)
-.save v(xtop.xcore.xstage4.plate_a) v(xtop.xcore.xstage4.plate_b)
+.save v(xtop.xcore.xstage1_plate_a) v(xtop.xcore.xstage1_plate_b)
+.save v(xtop.xcore.xstage2_plate_a) v(xtop.xcore.xstage2_plate_b)
+.save v(xtop.xcore.xstage3_plate_a) v(xtop.xcore.xstage3_plate_b)
+.save v(xtop.xcore.xstage4_plate_a) v(xtop.xcore.xstage4_plate_b)
 
 .options method=gear klu
 .control

@@ -81,13 +81,13 @@ let pair_1 = -1
 let pair_2 = -1
 let pair_3 = -1
 let pair_4 = -1
-let pair = abs(v(xtop.xcore.xstage1.plate_a) - v(xtop.xcore.xstage1.plate_b))
+let pair = abs(v(xtop.xcore.xstage1_plate_a) - v(xtop.xcore.xstage1_plate_b))
 meas tran pair_1 max pair from=$t_loaded_from to=$t_loaded_to
-let pair = abs(v(xtop.xcore.xstage2.plate_a) - v(xtop.xcore.xstage2.plate_b))
+let pair = abs(v(xtop.xcore.xstage2_plate_a) - v(xtop.xcore.xstage2_plate_b))
 meas tran pair_2 max pair from=$t_loaded_from to=$t_loaded_to
-let pair = abs(v(xtop.xcore.xstage3.plate_a) - v(xtop.xcore.xstage3.plate_b))
+let pair = abs(v(xtop.xcore.xstage3_plate_a) - v(xtop.xcore.xstage3_plate_b))
 meas tran pair_3 max pair from=$t_loaded_from to=$t_loaded_to
-let pair = abs(v(xtop.xcore.xstage4.plate_a) - v(xtop.xcore.xstage4.plate_b))
+let pair = abs(v(xtop.xcore.xstage4_plate_a) - v(xtop.xcore.xstage4_plate_b))
 meas tran pair_4 max pair from=$t_loaded_from to=$t_loaded_to
 let plate_pair_v = pair_1
 if pair_2 > plate_pair_v
@@ -106,13 +106,13 @@ let off_1 = -1
 let off_2 = -1
 let off_3 = -1
 let off_4 = -1
-let pair = abs(v(xtop.xcore.xstage1.plate_a) - v(xtop.xcore.xstage1.plate_b))
+let pair = abs(v(xtop.xcore.xstage1_plate_a) - v(xtop.xcore.xstage1_plate_b))
 meas tran off_1 max pair from=$t_disable to=$t_stop
-let pair = abs(v(xtop.xcore.xstage2.plate_a) - v(xtop.xcore.xstage2.plate_b))
+let pair = abs(v(xtop.xcore.xstage2_plate_a) - v(xtop.xcore.xstage2_plate_b))
 meas tran off_2 max pair from=$t_disable to=$t_stop
-let pair = abs(v(xtop.xcore.xstage3.plate_a) - v(xtop.xcore.xstage3.plate_b))
+let pair = abs(v(xtop.xcore.xstage3_plate_a) - v(xtop.xcore.xstage3_plate_b))
 meas tran off_3 max pair from=$t_disable to=$t_stop
-let pair = abs(v(xtop.xcore.xstage4.plate_a) - v(xtop.xcore.xstage4.plate_b))
+let pair = abs(v(xtop.xcore.xstage4_plate_a) - v(xtop.xcore.xstage4_plate_b))
 meas tran off_4 max pair from=$t_disable to=$t_stop
 let plate_pair_off_v = off_1
 if off_2 > plate_pair_off_v

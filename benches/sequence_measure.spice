@@ -51,28 +51,28 @@ while stage < 4
   let pair_stop[stage] = -1
   let stage = stage + 1
 end
-let pair = abs(v(xtop.xcore.xstage1.plate_a) - v(xtop.xcore.xstage1.plate_b))
+let pair = abs(v(xtop.xcore.xstage1_plate_a) - v(xtop.xcore.xstage1_plate_b))
 let reenable_1 = -1
 meas tran reenable_1 max pair from=$t_reenable to=$t_clock_stop
 let pair_reenable[0] = reenable_1
 let stop_1 = -1
 meas tran stop_1 max pair from=$t_clock_stop to=$t_stop
 let pair_stop[0] = stop_1
-let pair = abs(v(xtop.xcore.xstage2.plate_a) - v(xtop.xcore.xstage2.plate_b))
+let pair = abs(v(xtop.xcore.xstage2_plate_a) - v(xtop.xcore.xstage2_plate_b))
 let reenable_2 = -1
 meas tran reenable_2 max pair from=$t_reenable to=$t_clock_stop
 let pair_reenable[1] = reenable_2
 let stop_2 = -1
 meas tran stop_2 max pair from=$t_clock_stop to=$t_stop
 let pair_stop[1] = stop_2
-let pair = abs(v(xtop.xcore.xstage3.plate_a) - v(xtop.xcore.xstage3.plate_b))
+let pair = abs(v(xtop.xcore.xstage3_plate_a) - v(xtop.xcore.xstage3_plate_b))
 let reenable_3 = -1
 meas tran reenable_3 max pair from=$t_reenable to=$t_clock_stop
 let pair_reenable[2] = reenable_3
 let stop_3 = -1
 meas tran stop_3 max pair from=$t_clock_stop to=$t_stop
 let pair_stop[2] = stop_3
-let pair = abs(v(xtop.xcore.xstage4.plate_a) - v(xtop.xcore.xstage4.plate_b))
+let pair = abs(v(xtop.xcore.xstage4_plate_a) - v(xtop.xcore.xstage4_plate_b))
 let reenable_4 = -1
 meas tran reenable_4 max pair from=$t_reenable to=$t_clock_stop
 let pair_reenable[3] = reenable_4

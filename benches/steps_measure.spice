@@ -21,10 +21,10 @@ while window < windows
   let window = window + 1
 end
 
-let pair1 = abs(v(xtop.xcore.xstage1.plate_a) - v(xtop.xcore.xstage1.plate_b))
-let pair2 = abs(v(xtop.xcore.xstage2.plate_a) - v(xtop.xcore.xstage2.plate_b))
-let pair3 = abs(v(xtop.xcore.xstage3.plate_a) - v(xtop.xcore.xstage3.plate_b))
-let pair4 = abs(v(xtop.xcore.xstage4.plate_a) - v(xtop.xcore.xstage4.plate_b))
+let pair1 = abs(v(xtop.xcore.xstage1_plate_a) - v(xtop.xcore.xstage1_plate_b))
+let pair2 = abs(v(xtop.xcore.xstage2_plate_a) - v(xtop.xcore.xstage2_plate_b))
+let pair3 = abs(v(xtop.xcore.xstage3_plate_a) - v(xtop.xcore.xstage3_plate_b))
+let pair4 = abs(v(xtop.xcore.xstage4_plate_a) - v(xtop.xcore.xstage4_plate_b))
 let node1 = v(xtop.v1)
 let node2 = v(xtop.v2)
 let node3 = v(xtop.v3)

@@ -34,19 +34,39 @@ cross-coupled stage has a second stable state when its plates start apart.
 Every bench starts from a discharged stack (uic, all nodes at 0 V), as the
 pump does after reset.
 
-1.3 Period-two state at ff_hot
-------------------------------
+1.3 Period-two state at a low plate crossing
+--------------------------------------------
 
-With plates driven from ideal sources at ff, 1.9 V and 125 C, the stack ran
-balanced for 1.4 us and then fell into a state in which v1 to v3 alternate
-by up to 1.4 V from one half period to the next, with plate pairs of 2.5 to
-2.76 V. The plates of neighbouring stages meet on nodes of a few tens of fF.
-About 0.9 pF of MIM decoupling was added on v1, v2 and v3 in pump_core (two
-units in series on v2 and v3, which stand above the 5 V range of one MIM).
-A block run with the decoupling and ideal drives still showed 2.49 V at ff.
-The whole pump, whose header ramps the plate swing at enable, did not enter
-the state: its loaded plate pair was 1.80 V at ff_hot in the CI run named in
-README.md (schematic). The ideal-drive case was not pursued further.
+With ideal drives crossing low at ff, 1.9 V and 125 C, the stack fell into a
+state in which v1 to v3 alternate from one half period to the next and plate
+pairs reach 2.5 to 2.76 V. Drive1 drives plate_a of every stage, so each
+stage node is shared in turn by two interleaved chains of plate capacitors,
+held together only by v0, vout and the charge that the node carries across
+an edge. When both plates of a stage are low together, the PMOS of the plate
+that has just fallen stays on and drains the stage node into that plate, and
+the two chains can settle at different voltages. This reading comes from the
+node waveforms; device currents were not saved.
+
+On the core bench (benches/core.sp, schematic, ff_hot, 6 us, no load, a
+1 mA kick on v2) the stack returned to the balanced state at crossings of
+10 % of the swing and above, and fell in by itself at 5 % and below, with
+ideal or bench drives, with a 0.94 or full swing and with or without soft
+start. Single plate capacitors in stages 3 and 4 changed nothing. The
+0.9 pF decoupling on v1 to v3 moves the threshold: without it the bench
+drives fell in at 14 %, and with 2.7 pF they held at 4.6 %. A supply dip of
+0.4 V, a load step and a re-enable during a discharge all returned to the
+balanced state, at 2.08 V with ideal drives crossing at 45 % and 1.88 V
+with the bench drives crossing at 43 %. The real drivers cross at 42 % (tt),
+48 % (ff_hot) and 35 % (ss_cold) in the phases bench, so the core was not
+changed. The plate crossing must stay above about 20 % at every corner. The
+whole pump through a supply step and a load step at ff_hot (benches/steps.sp,
+`make steps`) has not been run.
+
+The shutdown bench first drove the plates with edges that met at the bottom
+of the swing, and at ff, 1.9 V, 125 C with low MIM capacitance (a crossing
+run) it started the discharge from this state, with a 2.13 V step between v2
+and v3. Its drives now cross at 43 % like the core bench, and the step is
+1.59 V there.
 
 1.4 Ripple from reverse conduction
 ----------------------------------
@@ -57,6 +77,28 @@ conduct back from vout while both plates of a stage are low. With the real
 phase generator and drivers, whose plates cross at about 43 % of the swing,
 the pump bench gave 15.6 mV at tt. The ripple row is judged on the real
 drivers only.
+
+1.5 Tub junctions beside the drawn core
+--------------------------------------
+
+Magic's rules extract no tub junction and LVS refuses ideal elements, so the
+p-well junction stand-ins and the deep n-well diodes left pump_stage and
+pump_stage_stacked for pump_tubs, which pump_top and the core bench place
+beside pump_core. The core's wire-load estimates were removed at the same
+time, because the extraction of the drawn core now carries them. pump_tubs
+still holds the planned tub sizes (p-well 10 x 6 um, deep n-well
+20 x 16 um), while the first drawn tubs are a 9.63 x 6.20 um p-well in an
+11.69 x 15.92 um deep n-well. The substrate junction is therefore modelled
+about 70 % larger than drawn.
+
+1.6 Input switch resistance
+---------------------------
+
+The input switch (pfet_g5v0d10v5, W = 40 um, L = 0.5 um) is about 380 Ohm
+at tt, 425 Ohm at ss_cold and 373 Ohm at ff_hot for small currents, not the
+50 Ohm that its comment in shutdown.spice claimed. The core draws about
+100 uA on average from v0, so v0 sits 33 to 38 mV below vdd on the core
+bench, which uses the switch itself.
 
 2. Drive path
 =============
@@ -94,6 +136,34 @@ phase-generator block run gave a node minimum of -0.06 V and a hold of 1.9,
 1.3 and 1.0 ns at ss, tt and ff (1.7, 1.8 and 1.9 V). The run-fall sweep of
 the first cut, which placed run at many points of the clock cycle, has not
 been repeated on this version.
+
+2.5 Phase generator stack above the rail
+----------------------------------------
+
+The inner node of the two-high pfet stack of set_b was coupled past the
+rail at the clock edges, and XMPSB2 (set_b to set_b_stack) saw 2.02 V at tt
+and 2.06 V at ff_hot in the pump bench. The stack was reordered, with the
+run hold device at the rail, and small MOS capacitors were put on the inner
+nodes of both request stacks. On the phases bench
+(benches/phases.sp, schematic) the largest pair in the generator fell from
+2.07 to 2.03 V at ff_hot, which is still over the limit, and its row stays
+open.
+
+2.6 Stopped-clock disable swaps the plates
+------------------------------------------
+
+In the sequence bench (benches/sequence.sp, schematic core, tt) the clock
+stops low with enable high, so phase2 stays high and the output droops
+under the 100 uA load for 90 ns. At the disable the phase generator parks
+phase1 high and phase2 low, so every stage swaps its plates once more, and
+the pair just after that edge is the normal pair plus the droop. Stage 4
+reached 2.14 V (1.75 V plus 0.39 V of droop). The longer the clock is
+stopped, the larger the droop. The fix is a phase generator that holds its
+last phases when run falls instead of forcing phase1 high, so that no edge
+reaches the plates at a disable. A held state keeps the plates at their
+levels as the nodes fall together, which is what the fix of review case R9
+needs. It changes the sequence and needs a design review, and it is not
+built yet.
 
 3. Control logic
 ================
@@ -174,3 +244,31 @@ minutes = 75, and its timeline was shortened from 6.5 to 5.1 us: loaded
 window 2.5 to 3 us, sink off at 3 us, no-load window 3.7 to 3.9 us, disable
 at 3.9 us and idle window 4.9 to 5.1 us. Start-up ends by 1.3 us at every
 corner in the earlier runs, so the loaded window still sees a settled output.
+
+4.4 A failed meas brings back its last value
+--------------------------------------------
+
+In the first shutdown measurement the same meas name served every node, and
+a node that never fell reported the time constant of the node before it. A
+test with a node that never falls found it. Every meas in the measurement
+blocks now has a name of its own.
+
+4.5 Shorter pump timeline
+-------------------------
+
+A tt run of the pump bench (schematic, 5.1 us) showed the output within
+19 mV of its final value at 1.8 us and 7.5 mV at 2.0 us, with a time
+constant near 220 ns, and the no-load output within 10 mV of its final
+value 0.9 us after the sink stepped to zero. The timeline is now 4.5 us:
+loaded window 2.0 to 2.4 us, sink off at 2.4 us, no-load window 3.1 to
+3.3 us, disable at 3.3 us and idle window 4.3 to 4.5 us. The bench prints the
+drift of the output across its loaded window, and the row pump_settled
+holds it to 35 mV.
+
+4.6 Schematic kit cells and the stress list
+-------------------------------------------
+
+A pump run with ``signoff sim --schematic`` simulated the kit cells from
+their plain netlists, whose inner nodes have other names than the extracted
+cells from which the stress list is written, and every logic pair failed to
+read. The pump and sequence benches are run without --schematic.

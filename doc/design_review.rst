@@ -32,7 +32,8 @@ The findings and their coverage are listed in the following table.
      - Plate drivers on their own rail (vdrive) held below vdd by a
        segmented header, and 3 pF plates.
      - stress_1v8 at every corner and plate_pair_v, both from the pump bench.
-       The 1.9 V cap-low crossing run has not been made.
+       The crossing run at ff, 1.9 V, 125 C with low MIM capacitance gave a
+       core plate pair of 1.88 V (doc/crossings.rst, schematic).
    * - R2
      - During start-up and after a re-enable every stage carries the
        charging current at full swing, and the pair rises to 2.24 to 2.8 V
@@ -40,8 +41,9 @@ The findings and their coverage are listed in the following table.
      - serious
      - Soft start. The control logic turns on one header segment every 8
        cycles.
-     - stress_1v8 through enable at every corner in the pump bench. The
-       re-enable-during-discharge bench is not built yet.
+     - stress_1v8 through enable at every corner in the pump bench, and the
+       sequence bench, which re-enables with the output at 43 % of its value
+       at the disable (tt) and holds each block's pairs by rows of its own.
    * - R3
      - Reverse charge from the stage-1 recharge pair lifts v0 above vdd on
        every edge, over the gate-drain limit of a 1.8 V input switch.
@@ -56,9 +58,10 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Dead time of one NAND delay, the crossing measured, and a
        reverse-charge term in the model.
-     - The drive path block bench measured crossings of 0.43 (tt), 0.38 (ss)
-       and 0.47 (ff) of the swing. The phases bench and the model are not
-       built yet.
+     - The phases bench (benches/phases.sp) measured crossings of 0.42
+       (tt), 0.35 (ss_cold) and 0.48 (ff_hot) of the swing with no overlap.
+       Its measurement has no tests yet, so no row uses it, and the model is
+       not built yet.
    * - R5
      - The PMOS switch was sized for the wrong gate drive. Its Vsg falls to
        the stage gain, so 10 um gave Ron*C of 1.3 to 1.9 ns.
@@ -87,7 +90,10 @@ The findings and their coverage are listed in the following table.
      - Enable low clears run, ready and the ramp and sets discharge without
        the clock, and the phase generator parks the phases while run is low.
      - The Icarus bench of the control logic stops the clock and then drops
-       enable. The ngspice bench of the same case is not built yet.
+       enable. The sequence bench does the same on the whole pump at every
+       corner. It found the plates swapped at that disable after the output
+       had drooped, with 2.14 V across stage 4 at tt (design notes, section
+       2.6). That row is open.
    * - R9
      - With both phases stopped low at disable, each cross-coupled stage
        latches with one plate on its output and one on its input, and the
@@ -117,3 +123,15 @@ and the largest plate pair after disable (plate_pair_off_v) was 1.79 V at
 ff_hot, 1.72 V at tt and 1.64 V at ss_cold, against 1.80, 1.72 and 1.62 V in
 steady pumping. The pump bench was not run with both phases stopped low, so
 the original claim of more than 2.0 V is not confirmed.
+
+3. Changes after the plan
+=========================
+
+The core's topology, its decoupling and the sequence are as the plan has
+them. The tub junctions moved from the stage subcircuits into pump_tubs,
+beside the drawn core, because LVS refuses ideal elements; the circuit that
+is simulated is unchanged by that move. The phase generator's set_b stack
+was reordered, which keeps its logic. The held-phase disable of the design
+notes, section 2.6, changes the sequence and has not been built, so it has
+not been reviewed yet.
+

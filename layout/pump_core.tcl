@@ -38,12 +38,13 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # Contact with its two metals; pads grow past the cut border to meet the
-# one-direction enclosure rules (via.5a, via2.4a, m3.4, m5.3).
+# one-direction enclosure rules (via.5a, via2.4a, m3.4, m5.3) and the metal3
+# minimum area at a via stack.
 array set via_rule {
     mcon {locali metal1 0.17 0.00 0.06}
     via1 {metal1 metal2 0.26 0.06 0.06}
-    via2 {metal2 metal3 0.28 0.06 0.06}
-    via3 {metal3 metal4 0.32 0.05 0.05}
+    via2 {metal2 metal3 0.28 0.06 0.11}
+    via3 {metal3 metal4 0.32 0.09 0.09}
     via4 {metal4 metal5 1.18 0.00 0.15}
 }
 
@@ -98,7 +99,7 @@ proc switch_device {cell kind w nf gate_offset plate_y well_y} {
     load $cell
     box values 0 0 0 0
     sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] \
-        [list w $w l $gate_l nf $nf guard 1 viagl 100 viagb 100]]
+        [list w $w l $gate_l nf $nf guard 1 viagl 70 viagb 70]]
     set ring_x [magic::i2u [lindex [property FIXED_BBOX] 0]]
 
     # diffusion straps
@@ -161,7 +162,7 @@ box values -${dnw_x}um ${dnw_bot}um ${dnw_x}um ${dnw_top}um
 sky130::deep_nwell_draw
 rect nwell -$dnw_x $hole_top $dnw_x $dnw_top
 rect pwell -$hole_x $hole_bot $hole_x $hole_top
-ring_metal -$tap_x $tap_bot $tap_x $tap_top 0.23
+ring_metal -$tap_x $tap_bot $tap_x $tap_top 0.29
 
 place pump_nfet -$xc 0
 place pump_nfet  $xc 0 h
@@ -265,7 +266,6 @@ set bus2      {7.0 10.0}
 set block_y   [expr {[lindex $bus2 1] + 2.0 - $tap_bot + 0.5}]
 
 set x 0.0
-set drops {}
 set stage_x {}
 foreach stage {1 2 3 4} {
     set stacked [expr {$stage > 2}]

@@ -14,19 +14,19 @@ import sys
 
 import klayout.lay as lay
 
-# Layers shown, so that the metal straps stay readable over the MIM arrays
-SHOWN = {
-    (64, 18): "deep n-well",
-    (64, 20): "n-well",
-    (65, 20): "diffusion",
-    (66, 20): "poly",
-    (67, 20): "li",
-    (68, 20): "metal1",
-    (69, 20): "metal2",
-    (70, 20): "metal3",
-    (71, 20): "metal4",
-    (89, 44): "capm",
-}
+# Layers shown, bottom to top, with their colours
+SHOWN = [
+    ("64/18", "deep n-well", 0xc8c8ff),
+    ("64/20", "n-well",      0xa0c8ff),
+    ("65/20", "diffusion",   0x30b030),
+    ("66/20", "poly",        0xd03030),
+    ("67/20", "li",          0x9050c0),
+    ("68/20", "metal1",      0x2060ff),
+    ("69/20", "metal2",      0xe040e0),
+    ("70/20", "metal3",      0x40c0c0),
+    ("89/44", "capm",        0xf0e090),
+    ("71/20", "metal4",      0x808020),
+]
 
 
 def main():
@@ -46,20 +46,20 @@ def main():
     view.load_layout(args.gds, False)
     view.max_hier()
 
-    # layer colours from the kit, limited to the layers above
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.isfile(lyp):
-        view.load_layer_props(lyp)
-    layer = view.begin_layers()
-    while not layer.at_end():
-        props = layer.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
-        view.set_layer_properties(layer, props)
-        layer.next()
+    view.clear_layers()
+    for source, name, colour in SHOWN:
+        props = lay.LayerPropertiesNode()
+        props.source = source
+        props.name = name
+        props.fill_color = 0xff000000 | colour
+        props.frame_color = 0xff000000 | colour
+        props.dither_pattern = {"64/18": 1, "64/20": 1, "71/20": 5}.get(source, 0)
+        props.transparent = True
+        view.insert_layer(view.end_layers(), props)
 
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(args.width * box.height() / box.width()) + 1
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, True)
+    view.save_image_with_options(args.png, args.width, height, 1, 2, 0, box, False)
     print(f"layout_png: {args.png} {args.width} x {height} px, {os.path.getsize(args.png) // 1024} KB")
 
 

@@ -29,6 +29,14 @@ def run_ngspice(deck_text, folder):
     return result.returncode, output, figures
 
 
+def load_case(name, values):
+    """A case deck with ROOT and each named placeholder filled in."""
+    text = (CASES / name).read_text().replace("ROOT", str(ROOT))
+    for placeholder, value in values.items():
+        text = text.replace(placeholder, str(value))
+    return text
+
+
 @pytest.fixture
 def ngspice(tmp_path):
     return lambda text: run_ngspice(text, tmp_path)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import load_case
 
 DEFAULTS = {"REA1": 1.5, "REA2": 1.9, "REA3": 1.7, "REA4": 1.6,
             "STA1": 1.2, "STA2": 1.3, "STA3": 1.8, "STA4": 1.1,
@@ -12,10 +12,7 @@ DEFAULTS = {"REA1": 1.5, "REA2": 1.9, "REA3": 1.7, "REA4": 1.6,
 
 
 def case(**values):
-    text = (CASES / "sequence_known.sp").read_text().replace("ROOT", str(ROOT))
-    for name, value in {**DEFAULTS, **values}.items():
-        text = text.replace(name, str(value))
-    return text
+    return load_case("sequence_known.sp", {**DEFAULTS, **values})
 
 
 def test_known_figures(ngspice):

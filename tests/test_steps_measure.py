@@ -4,7 +4,7 @@
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import load_case
 
 LEVELS = {"S01": 1.5, "S02": 1.6, "S03": 1.7, "S04": 1.4,
           "S11": 1.9, "S12": 1.2, "S13": 1.3, "S14": 1.1,
@@ -12,10 +12,7 @@ LEVELS = {"S01": 1.5, "S02": 1.6, "S03": 1.7, "S04": 1.4,
 
 
 def case(**values):
-    text = (CASES / "steps_known.sp").read_text().replace("ROOT", str(ROOT))
-    for name, value in {**LEVELS, **values}.items():
-        text = text.replace(name, str(value))
-    return text
+    return load_case("steps_known.sp", {**LEVELS, **values})
 
 
 def test_known_figures(ngspice):

@@ -7,16 +7,16 @@ pump measure case: signals with known figures
 * vout_noload_v 8.0,
 * discharge_ns 720, shutdown_ua 1000.
 
-.subckt fake_stage amp=1
+.subckt fake_stage plate_a plate_b amp=1
 vplate_a plate_a 0 pulse(0 {amp} 1u 1n 1n 4n 10n)
 vplate_b plate_b 0 0
 .ends fake_stage
 
 .subckt fake_core
-xstage1 fake_stage amp=AMP1
-xstage2 fake_stage amp=AMP2
-xstage3 fake_stage amp=AMP3
-xstage4 fake_stage amp=AMP4
+xstage1 xstage1_plate_a xstage1_plate_b fake_stage amp=AMP1
+xstage2 xstage2_plate_a xstage2_plate_b fake_stage amp=AMP2
+xstage3 xstage3_plate_a xstage3_plate_b fake_stage amp=AMP3
+xstage4 xstage4_plate_a xstage4_plate_b fake_stage amp=AMP4
 .ends fake_core
 
 .subckt fake_top

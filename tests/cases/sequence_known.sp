@@ -7,16 +7,16 @@ sequence measure case: signals with known figures
 * plate_pair_stop_v the largest of STA1..STA4, stack_left_v the largest of
 * LEFT1..LEFT3 and 0.15, run_left_v 0.
 
-.subckt fake_stage re=1 st=1
+.subckt fake_stage plate_a plate_b re=1 st=1
 vplate_a plate_a 0 pwl(0 0 1.5u 0 1.501u {re} 2.3u {re} 2.301u 0)
 vplate_b plate_b 0 pwl(0 0 2.6u 0 2.601u {st} 3.0u {st} 3.001u 0)
 .ends fake_stage
 
 .subckt fake_core
-xstage1 fake_stage re=REA1 st=STA1
-xstage2 fake_stage re=REA2 st=STA2
-xstage3 fake_stage re=REA3 st=STA3
-xstage4 fake_stage re=REA4 st=STA4
+xstage1 xstage1_plate_a xstage1_plate_b fake_stage re=REA1 st=STA1
+xstage2 xstage2_plate_a xstage2_plate_b fake_stage re=REA2 st=STA2
+xstage3 xstage3_plate_a xstage3_plate_b fake_stage re=REA3 st=STA3
+xstage4 xstage4_plate_a xstage4_plate_b fake_stage re=REA4 st=STA4
 .ends fake_core
 
 .subckt fake_top

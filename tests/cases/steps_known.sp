@@ -6,16 +6,16 @@ steps measure case: signals with known figures
 * window k and plate_b at 0, so the worst pair of window k is the largest of
 * its four stages. Node n sits at n volts plus a tenth of the window number.
 
-.subckt fake_stage a0=0 a1=0 a2=0
+.subckt fake_stage plate_a plate_b a0=0 a1=0 a2=0
 vplate_a plate_a 0 pwl(0 {a0} 0.999u {a0} 1.001u {a1} 1.999u {a1} 2.001u {a2} 3u {a2})
 vplate_b plate_b 0 0
 .ends fake_stage
 
 .subckt fake_core
-xstage1 fake_stage a0=S01 a1=S11 a2=S21
-xstage2 fake_stage a0=S02 a1=S12 a2=S22
-xstage3 fake_stage a0=S03 a1=S13 a2=S23
-xstage4 fake_stage a0=S04 a1=S14 a2=S24
+xstage1 xstage1_plate_a xstage1_plate_b fake_stage a0=S01 a1=S11 a2=S21
+xstage2 xstage2_plate_a xstage2_plate_b fake_stage a0=S02 a1=S12 a2=S22
+xstage3 xstage3_plate_a xstage3_plate_b fake_stage a0=S03 a1=S13 a2=S23
+xstage4 xstage4_plate_a xstage4_plate_b fake_stage a0=S04 a1=S14 a2=S24
 .ends fake_core
 
 .subckt fake_top
