@@ -96,7 +96,7 @@ about 70 % larger than drawn.
 
 The input switch (pfet_g5v0d10v5, W = 40 um, L = 0.5 um) is about 380 Ohm
 at tt, 425 Ohm at ss_cold and 373 Ohm at ff_hot for small currents, not the
-50 Ohm that its comment in shutdown.spice claimed. The core draws about
+50 Ohm that its comment in shutdown.spice claimed, which is now corrected. The core draws about
 100 uA on average from v0, so v0 sits 33 to 38 mV below vdd on the core
 bench, which uses the switch itself.
 
@@ -152,12 +152,14 @@ open.
 2.6 Stopped-clock disable swaps the plates
 ------------------------------------------
 
-In the sequence bench (benches/sequence.sp, schematic core, tt) the clock
+In the sequence bench (benches/sequence.sp, first on the schematic core at tt) the clock
 stops low with enable high, so phase2 stays high and the output droops
 under the 100 uA load for 90 ns. At the disable the phase generator parks
 phase1 high and phase2 low, so every stage swaps its plates once more, and
 the pair just after that edge is the normal pair plus the droop. Stage 4
-reached 2.14 V (1.75 V plus 0.39 V of droop). The longer the clock is
+reached 2.14 V (1.75 V plus 0.39 V of droop). In the CI run named in
+README.md, on the extracted core, it reached 2.08 V at tt and 2.14 V at
+ff_hot. The longer the clock is
 stopped, the larger the droop. The fix is a phase generator that holds its
 last phases when run falls instead of forcing phase1 high, so that no edge
 reaches the plates at a disable. A held state keeps the plates at their
@@ -272,3 +274,48 @@ A pump run with ``signoff sim --schematic`` simulated the kit cells from
 their plain netlists, whose inner nodes have other names than the extracted
 cells from which the stress list is written, and every logic pair failed to
 read. The pump and sequence benches are run without --schematic.
+
+5. Layout
+=========
+
+The core is drawn by layout/pump_core.tcl from the kit's device generators
+(377.80 x 183.01 um, 69,478 um2). Each stage is one switch block in its own
+deep n-well, with the B column mirrored from the A column and the plates
+crossing over in metal4, and the plate arrays hang below the drive buses.
+Its first cut failed the DRC decks in four ways.
+
+5.1 Guard-ring corner
+---------------------
+
+The generators' guard rings had vias on the left and bottom sides at full
+coverage, which met at the corner with mcon spacing and metal1 width errors
+(ct.2, mcon.2, m1.1, met1.1). The coverage is now 70 %.
+
+5.2 Tap ring metal1
+-------------------
+
+The deep n-well's tap ring had 0.23 um of metal1 over a 0.17 um row of
+mcon, which leaves 0.03 um of enclosure (m1.5, met1.5). It is now 0.29 um.
+
+5.3 Via-stack pads
+------------------
+
+The metal3 pads of the via stacks were 0.4 x 0.4 um, under the 0.24 um2
+minimum area (m3.6, met3.6). The metal3 and metal4 pads are now 0.5 um.
+
+5.4 Magic exits 0 after a script error
+--------------------------------------
+
+A failing script still left the old GDS in place, which could pass as new.
+The make rule removes the GDS first and fails when none is written.
+
+5.5 Metal4 over the MIM bottom plate
+------------------------------------
+
+Magic's sky130 extraction counts the overlap of the metal4 top-plate
+connection with the metal3 bottom plate (84 aF/um2, about 62 to 67 fF a
+unit) beside the MIM device itself, although the capacitor's top plate
+shields it. This is about 2.8 pF of the core's 4,041 fF of wiring, so every
+plate capacitor is extracted about 4 % high and the extracted figures are
+slightly optimistic. No check fails on it, and a smaller contact coverage
+on the generator was not tried.

@@ -42,8 +42,9 @@ The findings and their coverage are listed in the following table.
      - Soft start. The control logic turns on one header segment every 8
        cycles.
      - stress_1v8 through enable at every corner in the pump bench, and the
-       sequence bench, which re-enables with the output at 43 % of its value
-       at the disable (tt) and holds each block's pairs by rows of its own.
+       sequence bench, which re-enables with the output at 33 to 51 % of its
+       value at the disable (ss_cold to ff_hot) and holds each block's pairs
+       by rows of its own.
    * - R3
      - Reverse charge from the stage-1 recharge pair lifts v0 above vdd on
        every edge, over the gate-drain limit of a 1.8 V input switch.
@@ -92,7 +93,7 @@ The findings and their coverage are listed in the following table.
      - The Icarus bench of the control logic stops the clock and then drops
        enable. The sequence bench does the same on the whole pump at every
        corner. It found the plates swapped at that disable after the output
-       had drooped, with 2.14 V across stage 4 at tt (design notes, section
+       had drooped, with 2.08 V (tt) and 2.14 V (ff_hot) across stage 4 (design notes, section
        2.6). That row is open.
    * - R9
      - With both phases stopped low at disable, each cross-coupled stage

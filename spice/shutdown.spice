@@ -7,7 +7,7 @@
 * input switch
 * Thick oxide because v0 is kicked above vdd by the stage-1 recharge pair.
 XMIN v0 discharge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5
-+ ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125                     $ well under 50 Ohm into v0
++ ad=20 as=20 pd=81 ps=81 nrd=0.0125 nrs=0.0125                     $ about 380 Ohm at tt, v0 decoupled
 
 * v0 decoupling, 3 x 1.70 pF
 XCV0A v0 vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29                    $ holds v0 against the reverse charge
