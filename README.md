@@ -61,7 +61,7 @@ The 1.8 V stress row is not met. Inner nodes of the kit dfrtp_1 flip-flops rise 
 
 The core bench (benches/core.sp) drives the plates through 10 Ohm with the drivers' edges and a soft start, with no logic. It carries the locked row core_output in signoff/pump_core.toml, at every corner and in ten fixed-seed mismatch draws at tt, on the extracted core. On the schematic it gave 7.50 V (tt), 7.07 V (ss_cold) and 7.85 V (ff_hot), with plate pairs of 1.77, 1.67 and 1.88 V. The block benches were also run once at the crossings of the ranges, on schematic netlists (doc/crossings.rst).
 
-CI time was measured on this machine with 8 cores. Each whole-pump run (4.5 us) took about 22 CPU minutes with the extracted core and eight runs in parallel, and each sequence run (3.5 us) about 17, so the whole-pump simulations alone come to about 160 core-minutes. This is above the aim of 100 core-minutes and 30 minutes on 8 cores, and the full CI time of this commit was not measured to its end in this run. The logic's kit cells still take most of each run.
+CI time was measured in a clean clone of the commit that added the table, on this machine with 8 cores: 29 min 22 s of wall time and 163 CPU minutes (9,770 s of user time), of which the whole-pump runs take nearly all. Each whole-pump run (4.5 us) took about 22 CPU minutes with the extracted core and eight runs in parallel, and each sequence run (3.5 us) about 17. The wall time meets the aim of 30 minutes on 8 cores, but the CPU time is above the aim of 100 core-minutes, so a 2-core machine would need about 80 minutes. The logic's kit cells still take most of each run.
 
 ## 3 Use
 
