@@ -32,7 +32,7 @@ While run is low the phase generator parks phase1 high and phase2 low, so the pl
 
 The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.0 to 2.4 us and prints its drift across that window, steps the sink to zero at 2.4 us, and disables at 3.3 us from the no-load output. Every terminal pair of every device in the simulated netlist is measured through the whole run. The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic.
 
-The table below sets the figures of the clean-clone CI run of the commit that added it (extracted core, `make test`) beside those of the previous landing's CI run, whose core was schematic with wire-load estimates and whose phase generator had the earlier set_b stack. No figure here comes from the model, which is not built yet.
+The table below sets the figures of the clean-clone CI run of commit bf0e40f (extracted core, `make test`), whose circuits and benches are unchanged since, beside those of the previous landing's CI run, whose core was schematic with wire-load estimates and whose phase generator had the earlier set_b stack. No figure here comes from the model, which is not built yet.
 
 Each corner has two columns: the figure of this run on the extracted core, then that of the previous run on the schematic core.
 
@@ -61,7 +61,7 @@ The 1.8 V stress row is not met. Inner nodes of the kit dfrtp_1 flip-flops rise 
 
 The core bench (benches/core.sp) drives the plates through 10 Ohm with the drivers' edges and a soft start, with no logic. It carries the locked row core_output in signoff/pump_core.toml, at every corner and in ten fixed-seed mismatch draws at tt, on the extracted core. On the schematic it gave 7.50 V (tt), 7.07 V (ss_cold) and 7.85 V (ff_hot), with plate pairs of 1.77, 1.67 and 1.88 V. The block benches were also run once at the crossings of the ranges, on schematic netlists (doc/crossings.rst).
 
-CI time was measured in a clean clone of the commit that added the table, on this machine with 8 cores: 29 min 22 s of wall time and 163 CPU minutes (9,770 s of user time), of which the whole-pump runs take nearly all. Each whole-pump run (4.5 us) took about 22 CPU minutes with the extracted core and eight runs in parallel, and each sequence run (3.5 us) about 17. The wall time meets the aim of 30 minutes on 8 cores, but the CPU time is above the aim of 100 core-minutes, so a 2-core machine would need about 80 minutes. The logic's kit cells still take most of each run.
+CI time was measured in a clean clone of commit bf0e40f, on this machine with 8 cores: 29 min 22 s of wall time and 163 CPU minutes (9,770 s of user time), of which the whole-pump runs take nearly all. Each whole-pump run (4.5 us) took about 22 CPU minutes with the extracted core and eight runs in parallel, and each sequence run (3.5 us) about 17. The wall time meets the aim of 30 minutes on 8 cores, but the CPU time is above the aim of 100 core-minutes, so a 2-core machine would need about 80 minutes. The logic's kit cells still take most of each run.
 
 ## 3 Use
 
