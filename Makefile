@@ -11,7 +11,7 @@ export PDK_ROOT
 export TMPDIR := /tmp
 export TERM   ?= xterm
 
-.PHONY: all control extracted stress bench test pytest signoff pending clean control-bench crossings steps
+.PHONY: all control extracted stress bench test pytest signoff pending clean control-bench crossings steps datasheet-plots reenable
 
 all: control layout extracted stress
 
@@ -41,7 +41,7 @@ build/extracted/pump_core.spice: build/gds/pump_core.gds build/extracted/cells.d
 extracted: build/extracted/cells.done build/extracted/pump_core.spice
 
 # ----------------------------------------------------------- stress pairs ---
-STRESS_BENCHES := pump sequence steps
+STRESS_BENCHES := pump sequence phases supply
 
 build/stress/%_stress.spice: benches/%.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
 	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . -o $@
@@ -49,6 +49,8 @@ build/stress/%_stress.spice: benches/%.sp spice/*.spice build/extracted/cells.do
 stress: $(STRESS_BENCHES:%=build/stress/%_stress.spice)
 
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
 # ------------------------------------------------------------------ bench ---
 # The main job: the whole pump at the typical corner, figures printed.
@@ -93,6 +95,20 @@ crossings:
 	$(PYTHON) scripts/crossing_table.py build/crossings.log --benches "$(CROSSING_BENCHES)" \
 		--corners $(CROSSING_CORNERS) --netlist schematic --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
 
-steps: all
+# Start-up and ripple plots of the datasheet, from the tt run of the last
+# `make test` (or `make bench`).
+PUMP_RUN ?= build/signoff/pump/spec/pump/tt
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(PUMP_RUN)/vout.raw --label "$(PLOT_LABEL)" \
+		--startup doc/pump_startup.png --ripple doc/pump_ripple.png
+
+# Re-enable during the discharge at four delays, on the core, tubs and
+# shutdown with bench drives.
+reenable: all
+	signoff sim benches/crossings.toml reenable --corner tt,ff_hot --at t_off=40n,70n,150n,300n \
+		-j 2 --out build/reenable | tee build/reenable.log
+
+steps: all build/stress/steps_stress.spice
 	signoff sim signoff/pump.toml steps --corner ff_hot | tee build/steps.log
 

@@ -18,7 +18,9 @@ core bench: four-stage pump core at 100 uA from real plate drives
 * rise_ns, fall_ns, gap_ns
 *               source edges and the fall-to-rise offset, set so that the
 *               drive nodes give 0.53 ns rise and 0.41 ns fall (10-90 %) and
-*               cross at 43 % of the swing at tt, as the real drivers do
+*               cross at 43 % of the swing at tt, as the real drivers did
+*               into the held plate load of the first phases bench; with
+*               the core as load they cross at 23 to 30 %
 * load_ua       output sink
 .param swing_ratio  = 0.94
 .param soft_start   = 1

@@ -91,6 +91,7 @@ let drive_both = (v(drive1) + v(drive2) - abs(drive_gap)) / 2
 
 * ----------------------------------------------------------------- edges ---
 let crossing_fraction = -1
+let crossing_lowest = 2
 let dead_time = 1
 let overlap_count = 0
 let rise_time = -1
@@ -130,11 +131,22 @@ while edge < edges
     let rise_slot = 0
   end
   let fall_half = fall_bottom + fall_swing / 2
-  let fall_10 = fall_bottom + fall_swing * 0.1
-  let fall_90 = fall_bottom + fall_swing * 0.9
   let rise_half = rise_bottom + rise_swing / 2
-  let rise_10 = rise_bottom + rise_swing * 0.1
-  let rise_90 = rise_bottom + rise_swing * 0.9
+
+  * 10 and 90 % of the swing reached in this half period, so that a drive
+  * whose rail has not recovered by the next edge is still timed
+  let edge_top = -1
+  let edge_bottom = -1
+  meas tran edge_top max v(drive$falling) from=$&start to=$&stop
+  meas tran edge_bottom min v(drive$falling) from=$&start to=$&stop
+  let fall_10 = edge_bottom + (edge_top - edge_bottom) * 0.1
+  let fall_90 = edge_bottom + (edge_top - edge_bottom) * 0.9
+  let edge_top = -1
+  let edge_bottom = -1
+  meas tran edge_top max v(drive$rising) from=$&start to=$&stop
+  meas tran edge_bottom min v(drive$rising) from=$&start to=$&stop
+  let rise_10 = edge_bottom + (edge_top - edge_bottom) * 0.1
+  let rise_90 = edge_bottom + (edge_top - edge_bottom) * 0.9
 
   let t_phase_fall = -1
   let t_phase_rise = -1
@@ -180,6 +192,9 @@ while edge < edges
   let fraction = (cross_level - drive_bottom) / drive_swing
   if fraction > crossing_fraction
     let crossing_fraction = fraction
+  end
+  if fraction < crossing_lowest
+    let crossing_lowest = fraction
   end
 
   let gap = t_phase_rise - t_phase_fall
@@ -244,6 +259,7 @@ else
   let rise_ns = rise_time * 1e9
   let fall_ns = fall_time * 1e9
   echo "crossing_fraction = $&crossing_fraction"
+  echo "crossing_lowest = $&crossing_lowest"
   echo "dead_time_ps = $&dead_time_ps"
   echo "overlap_count = $&overlap_count"
   echo "skew_ps = $&skew_ps"

@@ -39,20 +39,26 @@ bsink   vout_sink 0 i = 100u * v(load_on) * min(1, max(0, v(vout_sink) / 0.3))
 
 .options method=gear klu
 .control
-set t_enable      = 60n
-set t_loaded_from = 2u
-set t_loaded_to   = 2.4u
-set t_noload_from = 3.1u
-set t_disable     = 3.3u
-set t_idle_from   = 4.3u
-set t_stop        = 4.5u
+set t_enable        = 60n
+set t_loaded_from   = 2u
+set t_loaded_to     = 2.4u
+set t_noload_from   = 3.1u
+set t_disable       = 3.3u
+set t_idle_from     = 4.3u
+set t_stop          = 4.5u
+set t_crossing_from = 2u
+set t_crossing_to   = 2.4u
 
 * Every node starts at 0 V with the stack discharged; the middle nodes of
 * the series plate capacitors have no DC path, so no operating point is taken.
 tran 0.5n $t_stop uic
+
+* output for the datasheet's start-up and ripple plots
+write vout.raw v(vout)
 .endc
 
 .include $ROOT/benches/pump_measure.spice
+.include $ROOT/benches/crossing_measure.spice
 .include $ROOT/build/stress/pump_stress.spice
 
 .end

@@ -12,8 +12,9 @@ vsupply vdd_pin 0   pwl(0 0 20n {vdd})
 rsupply vdd_pin vdd 0.5
 
 * ---------------------------------------------------------------- stimulus ---
-* The clock stops low at 2.212 us, which leaves phase2 high, so the disable
-* that follows must move both phases to their parked levels without a clock.
+* The clock stops low at 2.212 us, which leaves phase2 high and lets the
+* output droop under the load until the disable that follows, which the
+* phase generator must meet without moving the plates.
 vclock_run clock_run 0 pulse(0 {vdd} 25n 100p 100p 4.9n 10n)
 vclock_on  clock_on  0 pwl(0 1 2.212u 1 2.2121u 0)
 bclock     clock_pin 0 v = v(clock_run) * v(clock_on)

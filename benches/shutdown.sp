@@ -17,9 +17,10 @@ rsupply vdd_pin vdd 0.5
 
 * ---------------------------------------------------------------- stimulus ---
 * Plate drives with the driver's edges through its 10 Ohm, crossing at 43 %
-* of the swing as the real drivers do. A crossing near the bottom lets the
-* stack fall into its period-two state. At the disable the drives park as
-* the phase generator leaves them, drive1 high and drive2 low.
+* of the swing. The real drivers cross at 23 to 30 % with the core as load,
+* and a crossing near the bottom lets the stack fall into its period-two
+* state. At the disable the drives hold one of the two states that the phase
+* generator can hold, drive1 high and drive2 low.
 vphase1  phase1  0 pulse(0 1 5.2n 0.66n 0.52n 4.325n 10n)
 vphase2  phase2  0 pulse(0 1 0.2n 0.66n 0.52n 4.325n 10n)
 vpumping pumping 0 pwl(0 1 3u 1 3.0001u 0)

@@ -56,11 +56,14 @@ start. Single plate capacitors in stages 3 and 4 changed nothing. The
 drives fell in at 14 %, and with 2.7 pF they held at 4.6 %. A supply dip of
 0.4 V, a load step and a re-enable during a discharge all returned to the
 balanced state, at 2.08 V with ideal drives crossing at 45 % and 1.88 V
-with the bench drives crossing at 43 %. The real drivers cross at 42 % (tt),
-48 % (ff_hot) and 35 % (ss_cold) in the phases bench, so the core was not
-changed. The plate crossing must stay above about 20 % at every corner. The
-whole pump through a supply step and a load step at ff_hot (benches/steps.sp,
-`make steps`) has not been run.
+with the bench drives crossing at 43 %. The phases bench first gave
+crossings of 42 % (tt), 48 % (ff_hot) and 35 % (ss_cold), with a plate load
+held at a bench node (section 4.7). With the drawn core pumping as its load
+the real drivers cross at 23 % (tt and ss_cold) and 30 % (ff_hot), and at
+17 % at the lowest edge of 20 mismatch draws at tt. That is above the 10 %
+at which the balanced state still held, so the core was not changed, and the
+rows phases_crossing_floor and phases_crossing_floor_mismatch hold the
+lowest crossing to 10 % of the swing.
 
 The shutdown bench first drove the plates with edges that met at the bottom
 of the swing, and at ff, 1.9 V, 125 C with low MIM capacitance (a crossing
@@ -86,10 +89,11 @@ p-well junction stand-ins and the deep n-well diodes left pump_stage and
 pump_stage_stacked for pump_tubs, which pump_top and the core bench place
 beside pump_core. The core's wire-load estimates were removed at the same
 time, because the extraction of the drawn core now carries them. pump_tubs
-still holds the planned tub sizes (p-well 10 x 6 um, deep n-well
-20 x 16 um), while the first drawn tubs are a 9.63 x 6.20 um p-well in an
-11.69 x 15.92 um deep n-well. The substrate junction is therefore modelled
-about 70 % larger than drawn.
+first held the planned tub sizes (p-well 10 x 6 um, deep n-well 20 x 16 um),
+about 70 % more substrate junction than the drawn 11.69 x 15.92 um deep
+n-well. It now holds the drawn deep n-well (186.1 um2, 55.22 um of
+perimeter). The p-well junction stays at 24 fF, the kit capacitance of the
+drawn 9.63 x 6.20 um p-well at 1.4 V of reverse bias.
 
 1.6 Input switch resistance
 ---------------------------
@@ -133,9 +137,9 @@ At ss_cold the pump bench put 2.22 V across that pfet, because a falling run
 coupled through its large gate and drove the hold node about 0.5 V below
 ground. The hold now uses a 0.42/0.5 um pfet into a 34 fF MOS capacitor. A
 phase-generator block run gave a node minimum of -0.06 V and a hold of 1.9,
-1.3 and 1.0 ns at ss, tt and ff (1.7, 1.8 and 1.9 V). The run-fall sweep of
-the first cut, which placed run at many points of the clock cycle, has not
-been repeated on this version.
+1.3 and 1.0 ns at ss, tt and ff (1.7, 1.8 and 1.9 V). A run-fall sweep of the
+held-phase generator of section 2.7 placed run at 40 points of the clock
+period at each corner.
 
 2.5 Phase generator stack above the rail
 ----------------------------------------
@@ -146,8 +150,15 @@ and 2.06 V at ff_hot in the pump bench. The stack was reordered, with the
 run hold device at the rail, and small MOS capacitors were put on the inner
 nodes of both request stacks. On the phases bench
 (benches/phases.sp, schematic) the largest pair in the generator fell from
-2.07 to 2.03 V at ff_hot, which is still over the limit, and its row stays
-open.
+2.07 to 2.03 V at ff_hot, which was still over the limit. Fast clock edges
+also kicked set_a below ground and set_b above vdd by 0.09 V before they
+moved, and a NAND output about to fall was lifted 0.13 V past vdd by the
+rising edge of the other NAND. MOS capacitors of 8 fF now load set_a and
+set_b, the stack nodes carry 34 fF, the NAND stack node of nand2 17 fF, and
+the set pfets of the NANDs are 0.7 um wide, so each NAND output rises more
+slowly. With the held-phase change of section 2.7 the largest pair of the
+generator on the phases bench is 1.88 V (tt), 1.83 V (ss_cold) and 1.97 V
+(ff_hot).
 
 2.6 Stopped-clock disable swaps the plates
 ------------------------------------------
@@ -164,8 +175,39 @@ stopped, the larger the droop. The fix is a phase generator that holds its
 last phases when run falls instead of forcing phase1 high, so that no edge
 reaches the plates at a disable. A held state keeps the plates at their
 levels as the nodes fall together, which is what the fix of review case R9
-needs. It changes the sequence and needs a design review, and it is not
-built yet.
+needs. It changes the sequence, and it is built as section 2.7 describes and
+reviewed as recorded in doc/design_review.rst, section 3. In the sequence
+bench on the extracted core the stage-4 pair then stayed at 1.87 V at tt and
+1.95 V at ff_hot, with 1.50 and 1.63 V at the stop.
+
+2.7 Held phases at disable
+--------------------------
+
+Both requests of the latch are now NANDs of their clock and the held run,
+set_a = NAND(clock_b, run_late) and set_b = NAND(clock, run_late), each with
+the run device at the rail and a 34 fF MOS capacitor on its stack node. With
+run low both requests are high, which is the hold state of the latch, so the
+phases keep their last levels and no edge reaches the plates at a disable.
+Either held state keeps one plate of every stage high while the stack
+discharges, as review case R9 needs. The run hold (1.26 ns at tt, 1.89 ns at
+ss_cold, 1.00 ns at ff_hot, from run to run_late) acts on both requests, so a
+run fall just after a clock edge lets the started transition finish. The
+set_b pfet stack and the run_hold_b inverter are gone.
+
+On the phases bench the crossing and dead time of normal pumping are
+unchanged (0.228, 0.226 and 0.296 of the swing, 56, 81 and 38 ps at tt,
+ss_cold and ff_hot). A run-fall sweep in 0.25 ns steps across one period
+(40 points at each corner) ended every started transition with full pulses,
+with no overlap, and the latch always rested with one phase high. Fine
+sweeps (238 runs) where run_late falls on a clock edge found a window of 15
+to 25 ps in which the request is too short to flip the latch. The phases then
+show runts of up to 0.39 of vdd, which the drivers do not pass (the drives
+stay within 10 % of their rail), and just beyond it the latch flips slowly,
+with the drives crossing at up to 0.50 of the swing at ff_hot. The final
+state was always valid. The window comes from an asynchronous stop and is
+not removed. A run rise from either held state, a clock stopped low or high
+before run falls, and power-up with run low (the latch resolved near 1.0 V of
+vdd with phase2 high) all started cleanly.
 
 3. Control logic
 ================
@@ -218,6 +260,47 @@ largest logic pair fell only to 2.22 V at tt, now between inner nodes of the
 dfrtp_1 flip-flops, and the row stays open after these three attempts. The
 phase generator also reached 2.06 V at ff_hot, where the 1.9 V rail leaves
 0.1 V for any overshoot. The pump core stayed at or under 1.98 V.
+
+3.6 Clock running while disabled
+--------------------------------
+
+With enable low and the clock running the whole pump drew 49 uA at tt and
+60 uA at ff_hot, mostly in the clock pins of the logic's 21 flip-flops. Every
+register but the enable synchroniser is now clocked through a kit clock gate
+(dlclkp_1) that opens on the synchroniser's output, so the gated registers
+get their first edge two edges after their clear is released and none while
+the pump is disabled. Held in clear with its input tied high, the first
+synchroniser stage fought its clear on every cycle and drew 1.7 uA more, so
+it now samples enable. On a logic-only bench (extracted kit cells, tt,
+100 MHz clock through 50 Ohm, enable low, 20 cycles) the logic drew 51.6 uA
+before and 6.21 uA after the gate. The two free-running flip-flops
+(2.38 uA each) and the gate (1.45 uA) set that floor, which stands above the
+5 uA row. Gating the synchroniser's clock with enable itself gave 1.45 uA on
+the same bench, but its latch then samples an asynchronous input, and it was
+not adopted.
+
+3.7 Header ramp decoded from the count
+--------------------------------------
+
+The ramp was a shift register of eight flip-flops, one more segment every
+eight cycles of run. Each segment input is now decoded from the run counter
+(segment k on once the count reaches 8(k + 1)), which gives the same edges in
+the Icarus bench and leaves 13 flip-flops and 56 cells (about 620
+transistors against 900). The logic's transistors take 93 % of a whole-pump
+run (section 4.8), so every whole-pump run is about a third shorter.
+
+3.8 Routed logic
+----------------
+
+The logic goes through the stock OpenROAD flow for sky130hd (flow/config.mk,
+`make control-flow`) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) corners with 5 % derates and 0.1 ns of setup and hold margin. With
+the default 1 um core margin one metal3 pin beside the power-stripe vias
+kept the detailed router at two spacing violations for 26 iterations, so the
+pins sit 4 um outside the core. The flow's own synthesis leaves out the same
+cells as flow/synth.tcl, but sizes and buffers differently (mux2i, o21ai,
+clock buffers and hold delay cells), so the routed netlist is not the one
+that the pump benches simulate.
 
 4. Benches
 ==========
@@ -275,6 +358,33 @@ their plain netlists, whose inner nodes have other names than the extracted
 cells from which the stress list is written, and every logic pair failed to
 read. The pump and sequence benches are run without --schematic.
 
+4.7 Plate load held at a bench node
+-----------------------------------
+
+The first phases bench held the plates of its load at a bench node, which
+loads the drives with the whole plate capacitance. In the core the plates
+ride on their stage nodes, so only the transferred charge and the parasitics
+load the drives. The held load gave crossings of 0.42, 0.35 and 0.48 of the
+swing and, on the first supply bench, a header drop of 27 % with 300 mV of
+ripple at tt. With the drawn core pumping 100 uA as the load, started from
+its pumping state by .ic, the phases bench gives 0.23, 0.23 and 0.30, within
+0.004 of 2.7 us runs from a discharged stack, and the supply bench (two
+copies of the drive path) a drop of 6.2 % with 96 mV of ripple.
+
+4.8 Run time of the whole pump
+------------------------------
+
+A 600 ns piece of the tt pump deck of the CI run of commit bf0e40f took 175 s
+on one thread, and 12 s with the control logic replaced by sources at its
+outputs, so the logic's 67 kit cells (about 900 transistors, two thirds of
+them in the 21 flip-flops) take 93 % of every whole-pump run. Two simulator
+settings were tried on the whole 4.5 us deck at tt and rejected. Device
+bypass (bypass=1) saved about 23 % but moved the phase generator's largest
+pair from 2.03 to 2.11 V. The trapezoidal rule took a third fewer time points
+but rang on fast edges, lifting the logic's largest pair from 2.21 to 2.46 V
+and both drivers' from 1.85 to 1.91 V. The benches keep Gear integration
+with bypass off.
+
 5. Layout
 =========
 
@@ -319,3 +429,30 @@ shields it. This is about 2.8 pF of the core's 4,041 fF of wiring, so every
 plate capacitor is extracted about 4 % high and the extracted figures are
 slightly optimistic. No check fails on it, and a smaller contact coverage
 on the generator was not tried.
+
+6. Model
+========
+
+6.1 First guess of the stage levels
+-----------------------------------
+
+The model bench takes its parameters from block runs at the model's own
+stage levels and repeats them until the model's output moves by less than
+10 mV. Started from lossless stages of one vdd each, the run of the drivers
+into the held core drove every stage backwards (-78 uA at tt) and took four
+passes. The first guess now uses the header's DC drop at the pumped current
+and ideal transfers, and three passes settle at every corner.
+
+6.2 Rail held down in the drive run
+-----------------------------------
+
+With the header segments of the planted fault (2 um), a clock started while
+vdrive was still charging left vdrive at 0.93 V with the drives stuck at mid
+rail, and the bench stopped with an error instead of printing a failing
+figure. Run now rises at 60 ns, after vdrive has settled.
+
+6.3 Kit warnings read as failures
+---------------------------------
+
+The ps2dn diodes print "IKR too small" warnings, which the bench's failure
+pattern first matched. It now matches "timestep too small" only.

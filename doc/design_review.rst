@@ -59,24 +59,27 @@ The findings and their coverage are listed in the following table.
      - moderate
      - Dead time of one NAND delay, the crossing measured, and a
        reverse-charge term in the model.
-     - The phases bench (benches/phases.sp) measured crossings of 0.42
-       (tt), 0.35 (ss_cold) and 0.48 (ff_hot) of the swing with no overlap.
-       Its measurement has no tests yet, so no row uses it, and the model is
-       not built yet.
+     - The phases bench (benches/phases.sp), with the drawn core pumping as
+       its load, and its rows phases_crossing, phases_crossing_floor and
+       phases_overlap at every corner and over 20 draws at tt (crossings of
+       0.23, 0.23 and 0.30 of the swing at tt, ss_cold and ff_hot). The
+       model bench takes the reverse charge from its own block run
+       (reverse_pc) and holds the model to the transistors by model_vout.
    * - R5
      - The PMOS switch was sized for the wrong gate drive. Its Vsg falls to
        the stage gain, so 10 um gave Ron*C of 1.3 to 1.9 ns.
      - moderate
      - PMOS W = 24 um.
-     - vout_1v7 at ss_cold in the pump bench. The model bench (tau_ns) is
-       not built yet.
+     - vout_1v7 and output at ss_cold in the pump bench. The model bench
+       prints tau_ns (0.56 ns at tt, 0.73 ns at ss_cold).
    * - R6
      - Adding the switch resistance in series, as Eq. 4 of the Richard and
        Savaria paper reads, predicts an output 0.16 V low once transfers
        settle.
      - moderate
      - The model uses the settled form and reports Eq. 4 for comparison.
-     - model_vout, not built yet.
+     - model_vout at every corner. The model bench prints the output of
+       Eq. 4 read literally beside it (7.9 to 13.1 % off).
    * - R7
      - Every run sank 100 uA, so no bench saw the unloaded stack at its
        highest.
@@ -89,20 +92,23 @@ The findings and their coverage are listed in the following table.
        output.
      - moderate
      - Enable low clears run, ready and the ramp and sets discharge without
-       the clock, and the phase generator parks the phases while run is low.
+       the clock, and the phase generator holds its last phases when run
+       falls.
      - The Icarus bench of the control logic stops the clock and then drops
        enable. The sequence bench does the same on the whole pump at every
        corner. It found the plates swapped at that disable after the output
-       had drooped, with 2.08 V (tt) and 2.14 V (ff_hot) across stage 4 (design notes, section
-       2.6). That row is open.
+       had drooped, with 2.08 V (tt) and 2.14 V (ff_hot) across stage 4
+       (design notes, section 2.6). The held-phase generator of section 3
+       fixes it.
    * - R9
      - With both phases stopped low at disable, each cross-coupled stage
        latches with one plate on its output and one on its input, and the
        stage-4 plates were estimated 2.2 to 2.5 V apart from a 9.1 V no-load
        output at 1.9 V.
      - serious
-     - The phase generator parks phase1 high and phase2 low while run is
-       low, so the plates keep their levels as the nodes fall together.
+     - The phase generator first parked phase1 high and phase2 low while run
+       was low. It now holds its last phases, one high and one low, so the
+       plates keep their levels as the nodes fall together.
      - plate_pair_off_v from the pump bench at every corner, and
        stress_1v8 through disable. See section 2.
 
@@ -128,11 +134,86 @@ the original claim of more than 2.0 V is not confirmed.
 3. Changes after the plan
 =========================
 
-The core's topology, its decoupling and the sequence are as the plan has
-them. The tub junctions moved from the stage subcircuits into pump_tubs,
-beside the drawn core, because LVS refuses ideal elements; the circuit that
-is simulated is unchanged by that move. The phase generator's set_b stack
-was reordered, which keeps its logic. The held-phase disable of the design
-notes, section 2.6, changes the sequence and has not been built, so it has
-not been reviewed yet.
+The core's topology and its decoupling are as the plan has them. The tub
+junctions moved from the stage subcircuits into pump_tubs, beside the drawn
+core, because LVS refuses ideal elements; the circuit that is simulated is
+unchanged by that move. The phase generator's set_b stack was reordered,
+which keeps its logic. The header ramp of the control logic is now decoded
+from the run counter (design notes, section 3.7), with the same edges in the
+Icarus bench.
 
+The sequence changed once. The phase generator now holds its last phases
+when run falls, instead of parking phase1 high and phase2 low (design notes,
+section 2.7). The change was reviewed in the same way as the plan, by one
+reader who had only the specification and the change (its description, the
+designer's runs and the new subcircuit). The reader ran short transients of
+the phase generator alone and worked the other cases on paper. The findings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1
+     - The clock stops low for 90 ns with enable high and 100 uA of load,
+       then restarts with no disable. The first rising edge swaps the
+       plates after the 0.39 V droop, as the old park did (2.08 V at tt,
+       2.14 V at ff_hot across stage 4 in the old sequence runs). At about
+       4.3 mV/ns of droop, a stop longer than about 60 ns at ff_hot
+       overstresses stage 4.
+     - serious
+     - Not fixed. A stopped clock with enable held high is not a mode of
+       the specification, and the old generator did the same. The datasheet
+       states the limit on the stop. The regulation loop that the
+       specification names as later work must stop the pump through run
+       (the held phases) or hold its output droop under about 0.2 V.
+     - None. A sequence run with the clock restarted after a stop was not
+       made.
+   * - C2
+     - A re-enable during the discharge swaps the plates while every stage
+       pair has shrunk with its nodes, so the switches could see the
+       shortfall as in C1. The same holds for the old park.
+     - serious if confirmed
+     - Not changed. A re-enable sweep (benches/reenable.sp: core, tubs and
+       shutdown, drives at 0.94 vdd from sources with no soft start, no
+       load, disable from the pumped no-load stack) gave largest plate pairs
+       of 1.90, 1.93, 1.98 and 2.02 V at ff_hot for re-enables 40, 70, 150
+       and 300 ns after the disable, and 1.77 to 1.83 V at tt, on the
+       schematic core (`make reenable`). A first run of the same deck on the
+       extracted core gave 1.86 to 1.99 V at ff_hot. The header is off while
+       disabled but vdrive keeps its charge, so a real re-enable also starts
+       at nearly the full swing. The case is therefore confirmed at the edge
+       of the limit at ff_hot for re-enables near 300 ns. A fix (discharging
+       vdrive while the pump is disabled, so that every re-enable goes
+       through the soft start) changes the sequence again and is not built.
+     - sequence_stress_core at every corner in CI, with its re-enable
+       200 ns after the disable and the real drivers. The sweep is a record
+       outside CI.
+   * - C3
+     - With a 25 ps clock edge at the generator input, clock_b overshoots
+       and the clock inverter reaches 2.044 V at ff_hot and 2.058 V at ff,
+       1.9 V, -40 C (1.989 V with a 68 ps edge).
+     - moderate
+     - Not changed in the circuit. The datasheet sets the clock's edge
+       time at the pin to at least 100 ps (10 to 90 %), as every bench
+       drives it through 50 Ohm.
+     - The pump, sequence and phases benches, whose clock has 100 ps edges
+       through 50 Ohm, hold the generator's pairs at every corner.
+   * - C4
+     - run_late falling within 15 to 25 ps of a clock edge leaves a runt at
+       the phases, or a slow flip with the drives crossing at up to 0.50 of
+       the swing at ff_hot. An enable that falls within about 100 ps of a
+       run rise reaches the same window.
+     - minor
+     - None. An asynchronous stop always has such a window, and the final
+       state is valid. It is listed as a known limitation.
+     - The designer's fine sweeps (238 runs) on the phases bench.
+
+The reader found no fault in a disable during a stopped clock, in the hold
+with the clock running and run low, in a run rise from either held state,
+in power-up and reset, or in the stress of the stack-node capacitors.

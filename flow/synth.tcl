@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # synth.tcl  pump_control to sky130_fd_sc_hd gates
 # ----------------------------------------------------------------------------
-# Run from the repository root as `yosys -c flow/synth.tcl` once build/control
-# exists, with TMPDIR=/tmp and TERM set, because abc hangs otherwise.
+# Run from the repository root as `yosys -c flow/synth.tcl` once the output
+# folder exists (CONTROL_DIR, default build/control), with TMPDIR=/tmp and
+# TERM set, because abc hangs otherwise.
 
 yosys -import
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set liberty  $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out_dir  build/control
+set out_dir  [expr {[info exists ::env(CONTROL_DIR)] ? $::env(CONTROL_DIR) : "build/control"}]
 
 # The lpflow cells are for power domains and the probe cells carry metal on
 # every layer, so the place-and-route flow refuses both. The set flip-flops

@@ -19,36 +19,53 @@ module pump_control (
 
   logic [1:0] enable_sync;
   logic [7:0] count;
+  logic       gated_clock;
 
-  // enable synchroniser
+  // The first stage samples enable rather than a constant 1. Held in clear
+  // with its input high, its master node fought the clear on every clock
+  // cycle and drew 1.7 uA more at tt.
   always_ff @(posedge clock or negedge clear_n)
     if (!clear_n) enable_sync <= 2'b00;
-    else          enable_sync <= {enable_sync[0], 1'b1};
+    else          enable_sync <= {enable_sync[0], enable};
+
+  // The other registers are clocked only once the synchroniser has passed
+  // enable, which keeps a running clock from drawing current while the pump
+  // is disabled. Their clear is released two edges before their first one.
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clock),
+    .GATE (enable_sync[1]),
+    .GCLK (gated_clock)
+  );
 
   // discharge release, then run
-  always_ff @(posedge clock or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) discharge <= 1'b1;
     else          discharge <= ~enable_sync[1];
 
   // Run is launched on the rising edge, while the clock is high, so the
   // phase generator sees no runt pulse on phase1.
-  always_ff @(posedge clock or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) run <= 1'b0;
     else          run <= ~discharge;
 
   // cycles of run, saturating
-  always_ff @(posedge clock or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n)                        count <= 8'd0;
     else if (run && count != 8'hff)      count <= count + 8'd1;
 
-  // header ramp, one segment every 8 cycles
-  always_ff @(posedge clock or negedge clear_n)
-    if (!clear_n)                        ramp <= 8'h00;
-    else if (run && count[2:0] == 3'd7)  ramp <= {ramp[6:0], 1'b1};
+  // Header ramp, one segment every 8 cycles, decoded from the count. Each
+  // segment input only rises while the count climbs. At a carry it can dip
+  // for about a gate delay (0.33 V at tt as the count passes 64), which the
+  // segment's gate inverter does not pass on. Registers here would cost
+  // eight flip-flops, a third of the logic's transistors and of every
+  // whole-pump run.
+  for (genvar segment = 0; segment < 8; segment++) begin : header_ramp
+    assign ramp[segment] = count[7:3] > 5'(segment);
+  end
 
   // ready timer
-  always_ff @(posedge clock or negedge clear_n)
+  always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n)                        ready <= 1'b0;
-    else if (ramp[7] && count >= 8'd199) ready <= 1'b1;
+    else if (count >= 8'd199)            ready <= 1'b1;
 
 endmodule

@@ -24,7 +24,7 @@ XMPG7  gate7    ramp7    vdd    vdd    sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=
 
 * header segments
 * Eight in parallel give 99 Ohm at 1 mA (block bench, tt). One alone gives
-* 790 Ohm and at most 0.9 mA, which sets the start-up current.
+* 790 Ohm and 0.45 to 0.97 mA over corners, which sets the start-up current.
 XMH0   vdrive   gate0    vdd    vdd    sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XMH1   vdrive   gate1    vdd    vdd    sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 XMH2   vdrive   gate2    vdd    vdd    sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058

@@ -15,7 +15,7 @@ XCV0B v0 vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 XCV0C v0 vss sky130_fd_pr__cap_mim_m3_1 W=29 L=29
 
 * pull-downs, R x C(node) = 300 ns
-* Node capacitance while the phases are parked: v0 carries its 5.1 pF and one
+* Node capacitance while the phases are held: v0 carries its 5.1 pF and one
 * stage-1 plate, v1 to v3 one plate of each neighbouring stage and their
 * 0.9 pF decoupling, and vout one
 * stage-4 plate beside the 20 pF load. The switch stays near 2 % of its

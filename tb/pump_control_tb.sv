@@ -25,6 +25,7 @@ module pump_control_tb;
   int failures = 0;
   int unknown_outputs = 0;
   int edge_count = 0;
+  int gated_edges = 0;
 
   pump_control dut (
     .clock     (clock),
@@ -37,6 +38,8 @@ module pump_control_tb;
   );
 
   always #(HalfPeriod) if (clock_running) clock = ~clock;
+
+  always @(posedge dut.gated_clock) gated_edges++;
 
   // ------------------------------------------------------------------------
   // Reference model and checks
@@ -84,6 +87,24 @@ module pump_control_tb;
     @(negedge clock);
     #1 enable = 1'b1;
     edge_count = 0;
+    gated_edges = 0;
+  endtask
+
+  // The gated registers must see no edge and keep their cleared state.
+  task automatic check_gated_hold(input int cycles, input string where);
+    int edges_before;
+    edges_before = gated_edges;
+    repeat (cycles) @(posedge clock);
+    #1 check_outputs(Cleared, where);
+    if (gated_edges != edges_before) begin
+      failures++;
+      $display("FAIL %0t %s: %0d gated clock edges, expected none",
+               $time, where, gated_edges - edges_before);
+    end
+    if (dut.count !== 8'd0) begin
+      failures++;
+      $display("FAIL %0t %s: count %h, expected 00", $time, where, dut.count);
+    end
   endtask
 
   task automatic record_edge(input string name, input int seen, input int want);
@@ -97,6 +118,7 @@ module pump_control_tb;
 
   initial begin
     int discharge_fall;
+    int first_gated;
     int rise_run;
     int rise_ready;
     int rise_ramp [8];
@@ -109,33 +131,35 @@ module pump_control_tb;
 
     // reset held through clock edges
     clock_running = 1'b1;
-    repeat (5) @(posedge clock);
-    #1 check_outputs(Cleared, "reset low, clock running");
+    check_gated_hold(5, "reset low, clock running");
     @(negedge clock);
     enable = 1'b0;
     #1 reset_n = 1'b1;
-    repeat (5) @(posedge clock);
-    #1 check_outputs(Cleared, "enable low, clock running");
+    check_gated_hold(20, "enable low, clock running");
 
     // enable sequence with exact edge counts
     raise_enable();
     discharge_fall = 0;
+    first_gated    = 0;
     rise_run           = 0;
     rise_ready         = 0;
     foreach (rise_ramp[k]) rise_ramp[k] = 0;
     repeat (RunEdge + ReadyCycles + 20) begin
       step_and_check(1, "enable sequence");
       if (!discharge && discharge_fall == 0) discharge_fall = edge_count;
+      if (gated_edges > 0 && first_gated == 0)   first_gated = edge_count;
       if (run && rise_run == 0)                  rise_run = edge_count;
       if (ready && rise_ready == 0)              rise_ready = edge_count;
       foreach (rise_ramp[k])
         if (ramp[k] && rise_ramp[k] == 0) rise_ramp[k] = edge_count;
     end
+    record_edge("gated clock", first_gated, DischargeEdge);
     record_edge("discharge low", discharge_fall, DischargeEdge);
     record_edge("run high", rise_run, RunEdge);
     foreach (rise_ramp[k])
       record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + StepCycles * (k + 1));
     record_edge("ready high", rise_ready, RunEdge + ReadyCycles);
+    record_edge("last gated", gated_edges + DischargeEdge - 1, edge_count);
 
     // count saturates, outputs hold
     step_and_check(300, "after saturation");
@@ -151,8 +175,7 @@ module pump_control_tb;
     step_and_check(RunEdge + 3 * StepCycles + 2, "second enable");
     #2.3 enable = 1'b0;
     #0.01 check_outputs(Cleared, "enable dropped mid-ramp");
-    repeat (20) @(posedge clock);
-    #1 check_outputs(Cleared, "enable low after mid-ramp drop");
+    check_gated_hold(20, "enable low after mid-ramp drop");
 
     // re-enable starts the ramp from the beginning
     raise_enable();
@@ -192,8 +215,7 @@ module pump_control_tb;
     step_and_check(RunEdge + 2 * StepCycles, "enable before reset");
     #3.7 reset_n = 1'b0;
     #0.01 check_outputs(Cleared, "reset_n dropped while running");
-    repeat (4) @(posedge clock);
-    #1 check_outputs(Cleared, "reset_n low, clock running");
+    check_gated_hold(4, "reset_n low, clock running");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -210,3 +232,26 @@ module pump_control_tb;
   end
 
 endmodule
+
+// ----------------------------------------------------------------------------
+// Behavioural model of the kit clock gate
+// ----------------------------------------------------------------------------
+// Left out when the kit's own Verilog models are compiled in, with
+// KIT_CELL_MODELS and FUNCTIONAL defined.
+
+`ifndef KIT_CELL_MODELS
+module sky130_fd_sc_hd__dlclkp_1 (
+  input  logic CLK,
+  input  logic GATE,
+  output logic GCLK
+);
+
+  logic gate_latched;
+
+  always_latch
+    if (!CLK) gate_latched = GATE;
+
+  assign GCLK = CLK & gate_latched;
+
+endmodule
+`endif

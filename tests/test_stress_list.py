@@ -102,3 +102,63 @@ def test_worst_of_each_block(tmp_path, ngspice):
     assert figures["stress_mim_xcap_v"] == pytest.approx(7.8, abs=0.01)
     assert "over mim limit: xcap na nh" in log
     assert "over 1v8 limit" not in log
+
+
+# ------------------------------------------------------------ class option ---
+
+def generate_classes(tmp_path, deck_text, classes):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(deck_text)
+    output = tmp_path / "stress.spice"
+    code = stress_list.main([str(deck), "-o", str(output), "--classes", classes])
+    return code, output
+
+
+def without_thick_oxide(text):
+    return text.replace("xhigh nh na 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5\n", "")
+
+
+def test_no_thick_oxide_refused_by_default(tmp_path):
+    code, output = generate(tmp_path, without_thick_oxide((CASES / "stress_tiny.sp").read_text()))
+    assert code == 1
+    assert not output.exists()
+
+
+def test_classes_of_a_deck_without_thick_oxide(tmp_path, ngspice):
+    text = without_thick_oxide((CASES / "stress_tiny.sp").read_text())
+    code, output = generate_classes(tmp_path, text, "1v8,mim")
+    assert code == 0
+    code, log, figures = ngspice(run_deck(text, output))
+    assert code == 0, log
+    assert figures["stress_1v8_v"] == pytest.approx(1.9, abs=0.01)
+    assert figures["stress_mim_v"] == pytest.approx(7.8, abs=0.01)
+    assert figures["stress_1v8_xlow_v"] == pytest.approx(1.9, abs=0.01)
+    assert not [name for name in figures if name.startswith("stress_10v5")]
+
+
+@pytest.mark.parametrize("classes", ["1v8", "mim,1v8"])
+def test_only_the_named_classes(tmp_path, ngspice, classes):
+    text = (CASES / "stress_tiny.sp").read_text()
+    code, output = generate_classes(tmp_path, text, classes)
+    assert code == 0
+    # nh is a node of the g5v0d10v5 switch and of the MIM only
+    assert (".save v(nh)" in output.read_text()) == ("mim" in classes)
+    code, log, figures = ngspice(run_deck(text, output))
+    assert figures["stress_1v8_v"] == pytest.approx(1.9, abs=0.01)
+    assert "stress_10v5_v" not in figures
+    assert ("stress_mim_v" in figures) == ("mim" in classes)
+
+
+def test_named_class_without_a_device_fails(tmp_path):
+    text = without_thick_oxide((CASES / "stress_tiny.sp").read_text())
+    code, output = generate_classes(tmp_path, text, "1v8,10v5")
+    assert code == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("classes", ["1v9", "", "1v8,,mim", "1V8 mim"])
+def test_unknown_class_fails(tmp_path, classes):
+    with pytest.raises(SystemExit) as stop:
+        generate_classes(tmp_path, (CASES / "stress_tiny.sp").read_text(), classes)
+    assert stop.value.code != 0
+    assert not (tmp_path / "stress.spice").exists()

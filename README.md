@@ -26,7 +26,7 @@ The signal flow is shown below.
                   +-------------> shutdown: g5v0d10v5 pull-downs, one tau
 ```
 
-While run is low the phase generator parks phase1 high and phase2 low, so the plates keep their levels while the stack discharges.
+When run falls the phase generator holds its last phases, one high and one low, so no edge reaches the plates at a disable and the plates keep their levels while the stack discharges.
 
 ## 2 Results
 
