@@ -110,5 +110,5 @@ reenable: all
 		-j 2 --out build/reenable | tee build/reenable.log
 
 steps: all build/stress/steps_stress.spice
-	signoff sim signoff/pump.toml steps --corner ff_hot | tee build/steps.log
+	signoff sim benches/records.toml steps --corner ff_hot --samples 0 | tee build/steps.log
 

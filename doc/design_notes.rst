@@ -65,6 +65,16 @@ at which the balanced state still held, so the core was not changed, and the
 rows phases_crossing_floor and phases_crossing_floor_mismatch hold the
 lowest crossing to 10 % of the swing.
 
+The whole pump ran once at ff_hot through a supply dip (1.9 to 1.7 V and
+back, 10 ns edges) and a load step (100 uA to zero and back) with
+benches/steps.sp (`make steps`, extracted core, commit 5008a84). The stage
+nodes stayed evenly spaced in every window (v1 to vout 3.46, 5.07, 6.66 and
+8.26 V steady, 3.19 to 7.67 V with the supply low), with no sign of the
+period-two state. The largest plate pair was 1.84 V, just after the supply
+returned to 1.9 V, and the core's largest 1.8 V pair 1.95 V. In the CI run
+of the same commit the pump bench's plates crossed at 0.15 to 0.32 of the
+swing (tt) and 0.25 to 0.38 (ff_hot).
+
 The shutdown bench first drove the plates with edges that met at the bottom
 of the swing, and at ff, 1.9 V, 125 C with low MIM capacitance (a crossing
 run) it started the discharge from this state, with a 2.13 V step between v2
@@ -287,7 +297,10 @@ eight cycles of run. Each segment input is now decoded from the run counter
 (segment k on once the count reaches 8(k + 1)), which gives the same edges in
 the Icarus bench and leaves 13 flip-flops and 56 cells (about 620
 transistors against 900). The logic's transistors take 93 % of a whole-pump
-run (section 4.8), so every whole-pump run is about a third shorter.
+run (section 4.8). A tt pump run took 12.9 minutes of wall time with five
+other runs beside it, against about 22 before, and the clean-clone CI run of
+commit 5008a84 took 117 CPU minutes against 163, with the model, phases and
+supply benches added.
 
 3.8 Routed logic
 ----------------

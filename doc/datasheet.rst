@@ -1,0 +1,460 @@
+=====================================
+fatstage-pump charge pump, SKY130
+=====================================
+
+1. Description
+==============
+
+fatstage-pump is a four-stage Pelliconi cross-coupled charge pump for the
+SKY130 process. It lifts the 1.7 to 1.9 V rail to about 7.5 V at 100 uA, for
+high-side drivers and program lines, and settles within 200 clock cycles of
+enable. Each stage's nfet_01v8_lvt pair sits in an isolated p-well, inside a
+deep n-well, tied to the stage input, and each pfet_01v8 pair sits in an
+n-well tied to the stage output, so no switch sees body effect at any height
+of the stack. The pump capacitors are cap_mim_m3_1 arrays, and the two
+upper stages use two arrays in series so that no dielectric holds more than
+about 3.7 V.
+
+A 100 MHz clock enters the control logic, which synchronises enable, ramps
+the plate drivers' rail (vdrive) through a segmented header, releases the
+discharge and gates the phases. A cross-coupled NAND generator turns the
+clock into two non-overlapping phases, and a tapered inverter chain on
+vdrive drives the bottom plates of each phase. When enable falls the phases
+hold their last levels and g5v0d10v5 pull-downs with one time constant
+discharge v0, every stage node and the output together.
+
+The block diagram is shown below.
+
+::
+
+            enable  clock                                        vdd
+               |      |                                           |
+          +----v------v----+  run    +-----------------+    +-----v------+
+          |  pump_control  |-------->| phase_generator |    |   input    |
+          |  std cells     |         |  (NAND latch)   |    |   switch   |<- discharge
+          +-+-----+-----+--+         +---+---------+---+    +-----+------+
+            |     |     |        phase1  |         | phase2       | v0
+    ready <-+     |     | ramp[7:0] +----v---+ +---v----+         |
+                  |     +---------->| driver | | driver |<-- vdrive <- driver_supply
+                  |                 +----+---+ +---+----+
+                  |                drive1|  drive2 |
+                  |         +------------v---------v-----------------------------+
+                  |         | pump_core: stage1 -v1- stage2 -v2- stage3 -v3-     |
+                  |         |            stage4 ---------------------------------+--> vout
+                  |         +----------------------------------------------------+
+                  | discharge
+                  +-------------> shutdown: input switch, pull-downs on v0 to vout
+
+2. Pins
+=======
+
+The pins of pump_top are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V rail of the pump, the drivers and the logic
+   * - vss
+     - supply
+     - ground and substrate
+   * - clock
+     - input
+     - 100 MHz, 50 % duty, CMOS levels, edges of at least 100 ps (10 to 90 %)
+   * - reset_n
+     - input
+     - asynchronous, active low; the stack is discharged while it is low
+   * - enable
+     - input
+     - high runs the pump; its rise is synchronised, its fall acts at once
+       without the clock
+   * - vout
+     - output
+     - pumped output, about 7.5 V at 100 uA and 1.8 V
+   * - ready
+     - output
+     - high once the ramp has ended and 200 cycles of run have passed; a
+       timer, not a voltage detector
+
+3. Operating conditions
+=======================
+
+The pump is specified under the conditions in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd (V)
+     - 1.7
+     - 1.8
+     - 1.9
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 125
+   * - Clock frequency (MHz)
+     -
+     - 100
+     -
+   * - Clock edge at the pin, 10 to 90 % (ps)
+     - 100
+     -
+     -
+   * - Load current (uA)
+     - 0
+     - 100
+     - 200
+   * - Load capacitance on vout (pF)
+     -
+     - 20
+     -
+
+The corners of the characterisation are tt (1.8 V, 27 C), ss_cold (ss
+devices, 1.7 V, -40 C, low MIM capacitance) and ff_hot (ff devices, 1.9 V,
+125 C, high MIM capacitance).
+
+A clock edge faster than 100 ps overshoots the phase generator's input
+inverter: a design-review run of the generator alone gave 2.04 V across a
+1.8 V device at ff_hot with a 25 ps edge and 1.99 V with a 68 ps edge.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the clean-clone CI run of commit 5008a84 (`make test`), with the pump core
+simulated from its extracted layout (capacitance only) beside its tub
+junctions, the logic from the kit cells' extracted layout, and the other
+blocks from their schematics. The model column is the model bench of the
+same run at the same corner, against a run of the whole pump without its
+logic. The pump bench feeds the clock through 50 Ohm with 100 ps edges and
+the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Model (tt, ss_cold, ff_hot)
+     - Limit
+   * - Output at 100 uA (V)
+     - 7.76
+     - 7.17
+     - 8.27
+     - 7.74, 7.16, 8.27
+     - at least 5.5; 6.0 at tt
+   * - Output at 100 uA and 1.7 V supply (V)
+     - 7.26
+     - 7.17
+     - 7.30
+     -
+     - at least 5.5
+   * - Model against transistors (%)
+     -
+     -
+     -
+     - 0.21, 0.23, 0.04
+     - at most 5
+   * - Output of Eq. 4 read literally, error (%)
+     -
+     -
+     -
+     - 10.0, 13.1, 7.9
+     -
+   * - Start-up, enable to 90 % (ns)
+     - 976
+     - 1222
+     - 861
+     -
+     - at most 2000
+   * - Output drift across the loaded window (mV)
+     - 5.5
+     - 22.7
+     - 2.4
+     -
+     - at most 35
+   * - Ripple, 100 uA into 20 pF (mV)
+     - 19.4
+     - 39.5
+     - 16.7
+     - 21.6, 21.9, 21.3
+     - at most 60
+   * - Supply power at 100 uA (mW)
+     - 2.31
+     - 2.02
+     - 2.82
+     - 2.21, 1.91, 2.72
+     - at most 4 at tt
+   * - Efficiency at 100 uA (%)
+     - 33.6
+     - 35.6
+     - 29.3
+     - 35.0, 37.4, 30.5
+     - at least 30 at tt (40 stretch)
+   * - Output with no load (V)
+     - 8.45
+     - 7.96
+     - 8.89
+     -
+     -
+   * - Disable to 10 % of the no-load output (ns)
+     - 706
+     - 564
+     - 895
+     -
+     -
+   * - Supply current disabled, clock running (uA)
+     - 6.29
+     - 5.84
+     - 12.98
+     -
+     - at most 5 at tt, not met
+   * - Plate swing over vdd (%)
+     -
+     -
+     -
+     - 95.4, 94.6, 95.5
+     - at least 90
+   * - Plate-drive crossing, highest and lowest (fraction of the swing)
+     - 0.32, 0.15
+     - 0.28, 0.16
+     - 0.38, 0.25
+     -
+     - below 0.5, above 0.1 (phases bench)
+
+The model's supply power and efficiency are those of the run without the
+logic, so they leave out the logic's share. The ripple of the model counts
+only the load's charge packet, and it misses at ss_cold (40.7 mV against
+21.9 mV on the run without logic).
+
+The schematic core was last simulated in the whole pump in the CI run of
+the previous landing, with the earlier phase generator and control logic:
+7.74, 7.16 and 8.25 V at 100 uA, start-up of 982, 1236 and 867 ns and ripple
+of 14.5, 16.4 and 15.5 mV (tt, ss_cold, ff_hot). On the core bench, which
+drives the plates from bench sources, the schematic core gave 7.50, 7.07 and
+7.85 V. No whole-pump run of the present design used the schematic core.
+
+5. Curves
+=========
+
+The output against load was taken from the model at tt with the parameters
+of its block runs, beside runs of the whole pump without its logic (extracted
+core) at each load, by `make model-sweep` (doc/model_sweep.rst lists every
+point and its error).
+
+.. figure:: model_vout_load.png
+
+   Output voltage against load at tt, model and extracted transistors.
+
+.. figure:: model_efficiency_load.png
+
+   Efficiency against load at tt, model and extracted transistors.
+
+The start-up and ripple plots are drawn by scripts/datasheet_plots.py
+(`make datasheet-plots`) from the output that the pump bench wrote in
+the clean-clone CI run of commit 5008a84, at tt with the extracted core.
+
+.. figure:: pump_startup.png
+
+   Start-up from enable into 20 pF and 100 uA at tt.
+
+.. figure:: pump_ripple.png
+
+   Output ripple at 100 uA into 20 pF at tt.
+
+.. figure:: pump_core_layout.png
+
+   Layout of the pump core (layout/pump_core.tcl), drawn by
+   scripts/layout_png.py from its GDS.
+
+6. Stress through enable and disable
+====================================
+
+Every terminal pair of every device in the simulated netlist is measured
+through the whole pump bench (enable, the loaded window, the sink stepped to
+zero and the disable from the no-load output) and through the sequence bench
+(a re-enable 200 ns into a discharge, then a clock stopped low with enable
+high and a disable). The largest pairs in the clean-clone CI run of commit 5008a84 are listed below, the
+larger of the two benches at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Devices
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - 1.8 V, pump core (V)
+     - 1.87
+     - 1.67
+     - 1.95
+     - 2.0
+   * - 1.8 V, phase generator (V)
+     - 1.89
+     - 1.83
+     - 1.97
+     - 2.0
+   * - 1.8 V, plate drivers (V)
+     - 1.83
+     - 1.73
+     - 1.93
+     - 2.0
+   * - 1.8 V, driver supply (V)
+     - 1.86
+     - 1.78
+     - 1.95
+     - 2.0
+   * - 1.8 V, kit cells of the logic (V)
+     - 2.20
+     - 2.21
+     - 2.17
+     - 2.0, not met
+   * - g5v0d10v5 (V)
+     - 8.59
+     - 8.06
+     - 9.01
+     - 10.5
+   * - MIM dielectric (V)
+     - 3.48
+     - 3.29
+     - 3.67
+     - 5, the kit's model range
+
+After the stopped-clock disable the highest stage node was 0.10, 0.05 and
+0.13 V 1.1 us later (tt, ss_cold, ff_hot). The inner nodes of the kit's
+dfrtp_1 flip-flops rise past the rail at their own clock edges, so the logic
+holds the stress row open (section 10).
+
+7. Sequencing
+=============
+
+Enable low clears run, ready and the ramp and sets discharge at once,
+without the clock. The input switch opens, the phase generator holds its
+last phases (one high, one low) and the pull-downs discharge v0, every stage
+node and vout with one time constant of about 300 ns, so the stages fall
+together. A rise of enable passes a two-flip-flop synchroniser, releases the
+discharge on the next edge and raises run one edge later, on a rising clock
+edge. The header then turns on one segment every 8 cycles of run, so the
+plate swing ramps over 64 cycles while the output catches up, and ready
+rises after 200 cycles of run. Every register but the synchroniser is
+clocked through a clock gate that stays closed while the pump is disabled.
+
+The following limits of use were found in the design review of the
+held-phase sequence (doc/design_review.rst, section 3).
+
+- The clock must not stop while enable is high and the output is loaded.
+  The output droops by about 4.3 mV/ns at 100 uA, and the first edge after
+  the clock restarts swaps the plates over that droop. A stop longer than
+  about 60 ns at ff_hot then puts more than 2.0 V across the stage-4
+  switches. A stop followed by a disable is safe, because the phases are
+  held.
+- A re-enable 150 to 300 ns into a discharge brings the largest plate pair
+  to 1.98 to 2.02 V at ff_hot on the schematic block bench with full-swing
+  drives. The whole pump holds the limit for a re-enable 200 ns into the
+  discharge at every corner (sequence bench).
+- An enable that falls within about 100 ps of a rise of run can leave a
+  runt at the phases, which the drivers do not pass.
+
+8. Changes from the original process
+====================================
+
+The Pelliconi pump and the high-voltage pump of J.-F. Richard and Y. Savaria
+("High Voltage Charge Pump Using Standard CMOS Technology", Sections III and
+IV.A) were built in 0.8 um high-voltage CMOS with isolated wells and stacked
+poly-metal capacitors. The changes for SKY130 and their reasons are listed
+below.
+
+- Isolated wells. Each stage's NMOS pair sits in an isolated p-well inside a
+  deep n-well, with the p-well tied to the stage input, and each PMOS pair
+  in an n-well tied to the stage output, inside the same deep n-well ring.
+  In SKY130 the isolation of a p-well comes from the deep n-well under it,
+  so each stage gets its own pair of tubs, the bulks follow the stage nodes
+  and there is no body effect.
+- Junctions standing at the output. The deep n-well of stage k stands at
+  v_k, so the stage-4 tub holds the whole output to the substrate. The
+  no-load output at 1.9 V was 8.89 V at ff_hot in the CI run named in
+  section 4, well under the 16.95 V breakdown of the kit's substrate to deep
+  n-well junction model. The p-well to deep n-well junction of each stage
+  holds only one stage gain.
+- Capacitors. The pump capacitors are cap_mim_m3_1 in place of stacked
+  poly-metal capacitors, with the top plate on the stage node and the metal3
+  bottom plate on the driver, so the bottom-plate parasitic loads the driver
+  and not the stage. The kit states its MIM model for 0 to 5 V, so stages 3
+  and 4 use two arrays in series.
+- Thin-oxide switches. The 1.8 V switches hold 2.0 V between any two
+  terminals, so the plate drivers run from vdrive, about 6 % below vdd, and
+  the plates are large enough to keep the droop under 0.2 V.
+- Input switch and pull-downs. The input switch and the pull-downs are
+  g5v0d10v5 devices, which hold 10.5 V.
+
+9. Control logic
+================
+
+The control logic is rtl/pump_control.sv, synthesised to sky130_fd_sc_hd
+cells without set flip-flops and without gates of three or more series
+transistors, and simulated in every whole-pump run from the kit cells'
+extracted layout. It is also taken through the stock OpenROAD flow
+(`make control-flow`) at the slow and fast corners with 5 % derates.
+
+The logic's figures in the clean-clone CI run of commit 5008a84 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Failures of the self-checking Icarus bench
+     - 0
+     - 0
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - 0
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast (ns)
+     - 3.87
+     - at least 0
+   * - Worst hold slack, slow and fast (ns)
+     - 0.150
+     - at least 0
+
+The flow's own synthesis sizes and buffers the logic differently from the
+netlist that the pump benches simulate (design notes, section 3.8).
+
+10. Open items
+==============
+
+Two rows stand open in signoff/pending, each after three recorded
+attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Reason
+   * - stress_1v8
+     - The kit cells of the control logic reach 2.20 V (tt), 2.21 V
+       (ss_cold) and 2.17 V (ff_hot) between inner nodes of their dfrtp_1
+       flip-flops. Every hand-written block holds 2.0 V by its own rows.
+   * - shutdown_current
+     - 6.29 uA at tt with the clock running and enable low. The two
+       free-running synchroniser flip-flops and the clock gate set the floor.
+
+The efficiency stretch row (40 %) is not met, at 33.6 % at tt.

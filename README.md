@@ -30,42 +30,38 @@ When run falls the phase generator holds its last phases, one high and one low, 
 
 ## 2 Results
 
-The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.0 to 2.4 us and prints its drift across that window, steps the sink to zero at 2.4 us, and disables at 3.3 us from the no-load output. Every terminal pair of every device in the simulated netlist is measured through the whole run. The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic.
+The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.0 to 2.4 us and prints its drift across that window, steps the sink to zero at 2.4 us, and disables at 3.3 us from the no-load output. Every terminal pair of every device in the simulated netlist is measured through the whole run. The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
 
-The table below sets the figures of the clean-clone CI run of commit bf0e40f (extracted core, `make test`), whose circuits and benches are unchanged since, beside those of the previous landing's CI run, whose core was schematic with wire-load estimates and whose phase generator had the earlier set_b stack. No figure here comes from the model, which is not built yet.
+The table below gives the figures of the clean-clone CI run of commit 5008a84 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic) and the schematic core in the previous landing's CI run, whose phase generator and logic were the earlier ones. No whole-pump run of the present design used the schematic core.
 
-Each corner has two columns: the figure of this run on the extracted core, then that of the previous run on the schematic core.
+| Figure | tt extracted | ss_cold extracted | ff_hot extracted | Model (tt, ss_cold, ff_hot) | Schematic, previous landing (tt, ss_cold, ff_hot) | Limit |
+|---|---|---|---|---|---|---|
+| Output at 100 uA (V) | 7.76 | 7.17 | 8.27 | 7.74, 7.16, 8.27 | 7.74, 7.16, 8.25 | at least 5.5; 6.0 at tt |
+| Output at 100 uA, 1.7 V supply (V) | 7.26 | 7.17 | 7.30 |  | 7.24, 7.16, 7.28 | at least 5.5 |
+| Model against transistors (%) |  |  |  | 0.21, 0.23, 0.04 |  | at most 5 |
+| Output drift across the loaded window (mV) | 5.5 | 22.7 | 2.4 |  |  | at most 35 (own row) |
+| Start-up to 90 % (ns) | 976 | 1222 | 861 |  | 982, 1236, 867 | at most 2000 |
+| Ripple, 100 uA into 20 pF (mV) | 19.4 | 39.5 | 16.7 | 21.6, 21.9, 21.3 | 14.5, 16.4, 15.5 | at most 60 |
+| Supply power at 100 uA (mW) | 2.31 | 2.02 | 2.82 |  | 2.25, 1.96, 2.76 | at most 4 at tt |
+| Efficiency at 100 uA (%) | 33.6 | 35.6 | 29.3 |  | 34.4, 36.5, 29.9 | at least 30 at tt (40 stretch) |
+| Largest 1.8 V device pair (V) | 2.20 | 2.21 | 2.17 |  | 2.22, 2.21, 2.16 | at most 2.0, not met |
+| of which in the pump core, with the sequence bench (V) | 1.87 | 1.67 | 1.95 |  |  | at most 2.0 (own rows) |
+| of which in the phase generator (V) | 1.89 | 1.83 | 1.97 |  |  | at most 2.0 (own rows) |
+| of which in the plate drivers (V) | 1.83 | 1.73 | 1.93 |  |  | at most 2.0 (own rows) |
+| of which in the driver supply (V) | 1.86 | 1.78 | 1.95 |  |  | at most 2.0 (own rows) |
+| Largest g5v0d10v5 pair (V) | 8.59 | 8.06 | 9.01 |  | 8.59, 8.06, 9.01 | at most 10.5 |
+| Output with no load (V) | 8.45 | 7.96 | 8.89 |  | 8.44, 7.95, 8.89 |  |
+| Supply current disabled, clock running (uA) | 6.29 | 5.84 | 12.98 |  | 49, 46, 60 | at most 5 at tt (own row), not met |
+| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.15 | 0.28, 0.16 | 0.38, 0.25 |  |  |  |
+| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.05 | 0.13 |  |  | -0.3 to 0.5 (own row) |
 
-| Figure | tt extracted | tt previous | ss_cold extracted | ss_cold previous | ff_hot extracted | ff_hot previous | Limit |
-|---|---|---|---|---|---|---|---|
-| Output at 100 uA (V) | 7.73 | 7.74 | 7.15 | 7.16 | 8.25 | 8.25 | at least 5.5; 6.0 at tt |
-| Output at 100 uA, 1.7 V supply (V) | 7.24 | 7.24 | 7.15 | 7.16 | 7.28 | 7.28 | at least 5.5 |
-| Output drift across the loaded window (mV) | 5.4 |  | 22.0 |  | 2.3 |  | at most 35 (own row) |
-| Start-up to 90 % (ns) | 971 | 982 | 1216 | 1236 | 858 | 867 | at most 2000 |
-| Ripple, 100 uA into 20 pF (mV) | 21.3 | 14.5 | 40.1 | 16.4 | 19.2 | 15.5 | at most 60 |
-| Supply power at 100 uA (mW) | 2.34 | 2.25 | 2.05 | 1.96 | 2.85 | 2.76 | at most 4 at tt |
-| Efficiency at 100 uA (%) | 33.1 | 34.4 | 34.8 | 36.5 | 28.9 | 29.9 | at least 30 at tt (40 stretch) |
-| Largest 1.8 V device pair (V) | 2.21 | 2.22 | 2.21 | 2.21 | 2.16 | 2.16 | at most 2.0, not met |
-| of which in the pump core (V) | 1.87 | 1.90 | 1.67 | 1.69 | 1.95 | 1.98 | at most 2.0 (own row) |
-| of which in the phase generator (V) | 2.03 | 2.02 | 1.86 | 1.93 | 2.06 | 2.06 | at most 2.0 (own row), not met |
-| of which in the plate drivers (V) | 1.85 |  | 1.77 |  | 1.94 |  | at most 2.0 (own rows) |
-| of which in the driver supply (V) | 1.84 |  | 1.76 |  | 1.93 |  | at most 2.0 (own row) |
-| Largest g5v0d10v5 pair (V) | 8.56 | 8.59 | 8.03 | 8.06 | 8.98 | 9.01 | at most 10.5 |
-| Plate pair, loaded (V) | 1.70 | 1.72 | 1.61 | 1.62 | 1.79 | 1.80 |  |
-| Plate pair after disable (V) | 1.71 | 1.72 | 1.63 | 1.64 | 1.79 | 1.79 |  |
-| Output with no load (V) | 8.41 | 8.44 | 7.92 | 7.95 | 8.86 | 8.89 |  |
-| Disable to 10 % of the no-load output (ns) | 709 | 706 | 567 | 564 | 897 | 894 |  |
-| Supply current disabled, clock running (uA) | 49 | 49 | 46 | 46 | 60 | 60 |  |
+The kit cells of the logic hold the 1.8 V stress row open, and the disabled current stays above its own row, both in signoff/pending with their reasons. The phase generator now holds its phases when run falls, which took the stage-4 pair at the stopped-clock disable of the sequence bench from 2.14 V to 1.95 V at ff_hot. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws (lowest crossing 0.17, highest 0.27 over the draws). The core bench carries the locked row core_output in signoff/pump_core.toml on the extracted core.
 
-The 1.8 V stress row is not met. Inner nodes of the kit dfrtp_1 flip-flops rise past the rail, and the phase generator stays above 2.0 V at ff_hot on its 1.9 V rail. The sequence bench (benches/sequence.sp) re-enables halfway through a discharge, then stops the clock low with enable high and disables. At that disable the plates swap after the output has drooped, and stage 4 of the core sees more than 2.0 V (the design notes, section 2.6). These rows stand in signoff/pending with their reasons.
-
-The core bench (benches/core.sp) drives the plates through 10 Ohm with the drivers' edges and a soft start, with no logic. It carries the locked row core_output in signoff/pump_core.toml, at every corner and in ten fixed-seed mismatch draws at tt, on the extracted core. On the schematic it gave 7.50 V (tt), 7.07 V (ss_cold) and 7.85 V (ff_hot), with plate pairs of 1.77, 1.67 and 1.88 V. The block benches were also run once at the crossings of the ranges, on schematic netlists (doc/crossings.rst).
-
-CI time was measured in a clean clone of commit bf0e40f, on this machine with 8 cores: 29 min 22 s of wall time and 163 CPU minutes (9,770 s of user time), of which the whole-pump runs take nearly all. Each whole-pump run (4.5 us) took about 22 CPU minutes with the extracted core and eight runs in parallel, and each sequence run (3.5 us) about 17. The wall time meets the aim of 30 minutes on 8 cores, but the CPU time is above the aim of 100 core-minutes, so a 2-core machine would need about 80 minutes. The logic's kit cells still take most of each run.
+CI time was measured in a clean clone of commit 5008a84, on this machine with 8 cores: 22 min 35 s of wall time and 117 CPU minutes (6,958 s of user and 67 s of system time), against 29 min 22 s and 163 CPU minutes for the previous landing. The header ramp decoded from the run counter removed eight flip-flops, about a third of the logic's transistors, which take 93 % of every whole-pump run (design notes, sections 3.7 and 4.8). The eight whole-pump runs still take most of the time, so the CPU time stays above the aim of 100 core-minutes, and a 2-core machine would need about an hour. One whole-pump record run (`make steps`) ran beside that CI run.
 
 ## 3 Use
 
-The sign-off command `signoff` is a tool that the project needs, next to ngspice, Yosys, Icarus Verilog, GNU make and Python 3 with pytest. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The sign-off command `signoff` is a tool that the project needs, next to ngspice, Yosys, Icarus Verilog, OpenROAD with its stock flow scripts, GNU make and Python 3 with pytest, NumPy and Matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
 Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures:
 
@@ -75,7 +71,7 @@ The tests run pytest on the measurement code, then `signoff run` whole on each c
 
     make test
 
-Records outside CI are make targets: `make crossings` runs the block benches at the crossings of the ranges and writes doc/crossings.rst, `make steps` runs the whole pump at ff_hot through a supply dip and a load step, and `make layout-png` draws doc/pump_core_layout.png from the GDS. The pump, sequence and steps benches probe the plates by the extracted core's net names, so they run only with the drawn core.
+Records outside CI are make targets. `make crossings` runs the block benches at the crossings of the ranges and writes doc/crossings.rst. `make steps` runs the whole pump at ff_hot through a supply dip and a load step (benches/records.toml), and `make reenable` re-enables the core during its discharge at four delays. `make model-sweep` sweeps the model against load, supply and clock with transistor points and writes doc/model_sweep.rst and its plots. `make datasheet-plots` draws the start-up and ripple plots from the tt pump run of the last `make test`, and `make layout-png` draws doc/pump_core_layout.png from the GDS. `make control-flow` takes the logic through the OpenROAD flow alone. The pump, sequence, steps and model benches probe the core by the extracted net names, so they run only with the drawn core.
 
 ## 4 Repository
 
@@ -85,10 +81,11 @@ The repository is laid out as follows.
 |---|---|
 | spice/ | one hand-written subcircuit a file |
 | rtl/, tb/ | pump_control.sv and its self-checking Icarus testbench |
-| flow/ | Yosys synthesis script of the control logic |
+| flow/ | Yosys synthesis script of the control logic, and its OpenROAD flow configuration and constraints |
 | layout/ | pump_core.tcl, the Magic script of the drawn core, and its make rules |
-| scripts/ | the gate-level SPICE writer, the stress-pair lister, the crossing table and the layout picture |
-| benches/ | the pump, sequence, core, shutdown, phases and steps benches with their measurement blocks, and the crossing configuration |
+| model/ | the stage-gain model, its command bench and its sweep |
+| scripts/ | the gate-level SPICE writer, the stress-pair lister, the crossing table, the flow figures and the datasheet and layout pictures |
+| benches/ | the pump, sequence, core, shutdown, phases, supply, steps and re-enable benches with their measurement blocks, and the configurations of the records outside CI |
 | signoff/ | pump.toml, pump_core.toml, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, with their cases |
-| doc/ | design notes, the design review record, the crossing table and the layout picture |
+| doc/ | the datasheet, design notes, the design review record, the crossing table, the model sweep and the plots |
