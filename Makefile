@@ -100,6 +100,7 @@ crossings:
 PUMP_RUN ?= build/signoff/pump/spec/pump/tt
 
 datasheet-plots:
+	$(if $(PLOT_LABEL),,$(error PLOT_LABEL must name the run that made the plots))
 	$(PYTHON) scripts/datasheet_plots.py $(PUMP_RUN)/vout.raw --label "$(PLOT_LABEL)" \
 		--startup doc/pump_startup.png --ripple doc/pump_ripple.png
 
