@@ -87,13 +87,13 @@ control-bench:
 # whole pump at ff_hot through a supply dip and a load step.
 CROSSING_BENCHES := core phases shutdown
 CROSSING_CORNERS := ss_cold,ff_hot_1v7,ss_rc_high_cold,ss_rc_high_hot,ff_rc_low_cold,ff_rc_low_hot
-CROSSING_COMMAND := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+CROSSING_COMMAND := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
 
 crossings:
 	mkdir -p build
 	$(CROSSING_COMMAND) | tee build/crossings.log
 	$(PYTHON) scripts/crossing_table.py build/crossings.log --benches "$(CROSSING_BENCHES)" \
-		--corners $(CROSSING_CORNERS) --netlist schematic --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
+		--corners $(CROSSING_CORNERS) --netlist "extracted core" --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
 
 # Start-up and ripple plots of the datasheet, from the tt run of the last
 # `make test` (or `make bench`).

@@ -362,8 +362,8 @@ held-phase sequence (doc/design_review.rst, section 3).
   switches. A stop followed by a disable is safe, because the phases are
   held.
 - A re-enable 150 to 300 ns into a discharge brings the largest plate pair
-  to 1.98 to 2.02 V at ff_hot on the schematic block bench with full-swing
-  drives. The whole pump holds the limit for a re-enable 200 ns into the
+  to 1.94 to 1.99 V at ff_hot on a block bench of the extracted core with
+  full-swing drives (1.98 to 2.02 V on the schematic core). The whole pump holds the limit for a re-enable 200 ns into the
   discharge at every corner (sequence bench).
 - An enable that falls within about 100 ps of a rise of run can leave a
   runt at the phases, which the drivers do not pass.

@@ -33,7 +33,7 @@ The findings and their coverage are listed in the following table.
        segmented header, and 3 pF plates.
      - stress_1v8 at every corner and plate_pair_v, both from the pump bench.
        The crossing run at ff, 1.9 V, 125 C with low MIM capacitance gave a
-       core plate pair of 1.88 V (doc/crossings.rst, schematic).
+       core plate pair of 1.83 V (doc/crossings.rst, extracted core).
    * - R2
      - During start-up and after a re-enable every stage carries the
        charging current at full swing, and the pair rises to 2.24 to 2.8 V
@@ -179,18 +179,19 @@ are listed in the following table.
        pair has shrunk with its nodes, so the switches could see the
        shortfall as in C1. The same holds for the old park.
      - serious if confirmed
-     - Not changed. A re-enable sweep (benches/reenable.sp: core, tubs and
-       shutdown, drives at 0.94 vdd from sources with no soft start, no
-       load, disable from the pumped no-load stack) gave largest plate pairs
-       of 1.90, 1.93, 1.98 and 2.02 V at ff_hot for re-enables 40, 70, 150
-       and 300 ns after the disable, and 1.77 to 1.83 V at tt, on the
-       schematic core (`make reenable`). A first run of the same deck on the
-       extracted core gave 1.86 to 1.99 V at ff_hot. The header is off while
-       disabled but vdrive keeps its charge, so a real re-enable also starts
-       at nearly the full swing. The case is therefore confirmed at the edge
-       of the limit at ff_hot for re-enables near 300 ns. A fix (discharging
-       vdrive while the pump is disabled, so that every re-enable goes
-       through the soft start) changes the sequence again and is not built.
+     - Not changed. A re-enable sweep (benches/reenable.sp, `make
+       reenable`: extracted core, tubs and shutdown, drives at 0.94 vdd
+       from sources with no soft start, no load, disable from the pumped
+       no-load stack) gave largest plate pairs of 1.86, 1.89, 1.94 and
+       1.99 V at ff_hot for re-enables 40, 70, 150 and 300 ns after the
+       disable, and 1.75 to 1.79 V at tt. The same deck on the schematic
+       core gave 1.90, 1.93, 1.98 and 2.02 V at ff_hot and 1.78 to 1.84 V at
+       tt. The header is off while disabled but vdrive keeps its charge, so
+       a real re-enable also starts at nearly the full swing. The case is
+       therefore at the edge of the limit at ff_hot for re-enables near
+       300 ns. A fix (discharging vdrive while the pump is disabled, so that
+       every re-enable goes through the soft start) changes the sequence
+       again and is not built.
      - sequence_stress_core at every corner in CI, with its re-enable
        200 ns after the disable and the real drivers. The sweep is a record
        outside CI.
