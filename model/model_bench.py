@@ -221,6 +221,14 @@ class Bench:
                 raise BenchError(f"{name}: {raw} not written")
         return [read_raw(self.folder / raw) for raw in raw_names]
 
+    def transient(self, name, deck, t_stop):
+        """Run one transient deck that writes NAME.raw; it must reach t_stop."""
+        plot = self.run(name, deck, [f"{name}.raw"])[0][0]
+        time = vector(plot, "time")
+        if time[-1] < t_stop * 0.999:
+            raise BenchError(f"{name}: run ended early")
+        return plot, time
+
     # ------------------------------------------------------- input switch ---
     def input_drop(self):
         """Drop of the input switch against the core's current."""
@@ -434,10 +442,7 @@ write model_drive.raw
 .endc
 .end
 """
-        plot = self.run("model_drive", deck, ["model_drive.raw"])[0][0]
-        time = vector(plot, "time")
-        if time[-1] < t_stop * 0.999:
-            raise BenchError("model_drive: run ended early")
+        plot, time = self.transient("model_drive", deck, t_stop)
         currents = {}
         for stage in range(1, 5):
             currents[stage] = {(kind, side): vector(plot, f"i(vsw_{kind}{stage}{side})")
@@ -510,10 +515,7 @@ write model_pump.raw
 .endc
 .end
 """
-        plot = self.run("model_pump", deck, ["model_pump.raw"])[0][0]
-        time = vector(plot, "time")
-        if time[-1] < t_stop * 0.999:
-            raise BenchError("model_pump: run ended early")
+        plot, time = self.transient("model_pump", deck, t_stop)
         vout = vector(plot, "v(vout)")
         fifth = (t_stop - t_from) / 5
         supply = mean(time, -vector(plot, "v(vdd_pin)") * vector(plot, "i(vsupply)"), t_from, t_stop)
