@@ -57,7 +57,7 @@ The table below gives the figures of the clean-clone CI run of commit 5008a84 (e
 
 The kit cells of the logic hold the 1.8 V stress row open, and the disabled current stays above its own row, both in signoff/pending with their reasons. The phase generator now holds its phases when run falls, which took the stage-4 pair at the stopped-clock disable of the sequence bench from 2.14 V to 1.95 V at ff_hot. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws (lowest crossing 0.17, highest 0.27 over the draws). The core bench carries the locked row core_output in signoff/pump_core.toml on the extracted core. The core, phases and shutdown benches were also run once at the six crossings of the ranges on the extracted core (doc/crossings.rst, `make crossings`): every block works there, the plate drives cross at 0.17 to 0.29 of the swing with no overlap, and the largest 1.8 V pair of the phase generator is 1.98 V (ff, 1.9 V, -40 C, low MIM capacitance).
 
-CI time was measured in a clean clone of commit 5008a84, on this machine with 8 cores: 22 min 35 s of wall time and 117 CPU minutes (6,958 s of user and 67 s of system time), against 29 min 22 s and 163 CPU minutes for the previous landing. The header ramp decoded from the run counter removed eight flip-flops, about a third of the logic's transistors, which take 93 % of every whole-pump run (design notes, sections 3.7 and 4.8). The eight whole-pump runs still take most of the time, so the CPU time stays above the aim of 100 core-minutes, and a 2-core machine would need about an hour. One whole-pump record run (`make steps`) ran beside that CI run.
+CI time was measured in a clean clone of commit 5008a84, on this machine with 8 cores: 22 min 35 s of wall time and 117 CPU minutes (6,958 s of user and 67 s of system time), against 29 min 22 s and 163 CPU minutes for the previous landing. The header ramp decoded from the run counter removed eight flip-flops, about a third of the logic's transistors, which take 93 % of every whole-pump run (design notes, sections 3.7 and 4.8). The eight whole-pump runs still take most of the time, so the CPU time stays above the aim of 100 core-minutes, and a 2-core machine would need about an hour. One whole-pump record run (`make steps`) ran beside that CI run. A later clean-clone run of commit cd7fbae, alone on the machine, took 21 min 8 s and 126 CPU minutes (7,513 s of user and 69 s of system time), with the same figures.
 
 ## 3 Use
 
