@@ -99,7 +99,7 @@ bsink vout_sink 0 i = {load_ua * 1u} * min(1, max(0, v(vout_sink) / 0.3))
 .save v(xcore.xstage3.plate_a) v(xcore.xstage3.plate_b)
 .save v(xcore.xstage4.plate_a) v(xcore.xstage4.plate_b)
 
-.options method=gear
+.options method=gear klu
 .control
 * ss_cold settles last, within 2 mV of its final output by 2.4 us
 set t_loaded_from = 2.4u

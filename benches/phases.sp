@@ -90,7 +90,7 @@ cw_run    run    0 5f
 * ------------------------------------------------------------ measurements ---
 .save v(clock) v(run) v(phase1) v(phase2) v(drive1) v(drive2) v(vdrive) v(vdd) v(vout)
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads = 1
 set t_from = 35n

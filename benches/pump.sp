@@ -44,14 +44,16 @@ set t_loaded_from   = 2u
 set t_loaded_to     = 2.4u
 set t_noload_from   = 3.1u
 set t_disable       = 3.3u
-set t_idle_from     = 4.3u
-set t_stop          = 4.5u
+set t_idle_from     = 4.2u
+set t_stop          = 4.3u
 set t_crossing_from = 2u
 set t_crossing_to   = 2.4u
 
 * Every node starts at 0 V with the stack discharged; the middle nodes of
 * the series plate capacitors have no DC path, so no operating point is taken.
-tran 0.5n $t_stop uic
+* The truncation error sets the step. A 2 ns cap in place of the 0.5 ns print
+* step took 7 % fewer time points at tt (design notes, section 4.9).
+tran 0.5n $t_stop 0 2n uic
 
 * output for the datasheet's start-up and ripple plots
 write vout.raw v(vout)

@@ -53,7 +53,7 @@ set t_stop        = 3.5u
 
 * Every node starts at 0 V with the stack discharged; the middle nodes of
 * the series plate capacitors have no DC path, so no operating point is taken.
-tran 0.5n $t_stop uic
+tran 0.5n $t_stop 0 2n uic
 .endc
 
 .include $ROOT/benches/sequence_measure.spice

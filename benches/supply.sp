@@ -125,7 +125,7 @@ cw_run_start    run_start    0 5f
 * ------------------------------------------------------------ measurements ---
 .save v(vdd) v(vdrive) i(vheader) v(drive1) v(drive2) v(vdrive_start) v(vout_start)
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads = 1
 set t_first_from = 65n

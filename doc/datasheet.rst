@@ -345,15 +345,21 @@ Enable low clears run, ready and the ramp and sets discharge at once,
 without the clock. The input switch opens, the phase generator holds its
 last phases (one high, one low) and the pull-downs discharge v0, every stage
 node and vout with one time constant of about 300 ns, so the stages fall
-together. A rise of enable passes a two-flip-flop synchroniser, releases the
-discharge on the next edge and raises run one edge later, on a rising clock
-edge. The header then turns on one segment every 8 cycles of run, so the
-plate swing ramps over 64 cycles while the output catches up, and ready
-rises after 200 cycles of run. Every register but the synchroniser is
-clocked through a clock gate that stays closed while the pump is disabled.
+together. A rise of enable passes a two-flip-flop synchroniser, which
+releases the discharge as it passes, and run rises on the next rising clock
+edge. The header then turns on its first segment 7 cycles after run rises
+and one more every 8 cycles, so the plate swing ramps over 64 cycles while
+the output catches up, and ready rises after 200 cycles of run. Every
+register but the synchroniser is clocked through a clock gate that is closed
+while the pump is disabled and again once ready has risen. The gate opens
+again if run, ready or the count is upset, so the registers return to the
+settled state. An upset of the count's top bit drops ready for about 125
+cycles while the header stays on, and more than 50 upsets of run or ready
+within one enable period wrap the count, which turns the header off and
+runs the soft start again.
 
 The following limits of use were found in the design review of the
-held-phase sequence (doc/design_review.rst, section 3).
+held-phase sequence (design review record, section 3).
 
 - The clock must not stop while enable is high and the output is loaded.
   The output droops by about 4.3 mV/ns at 100 uA, and the first edge after

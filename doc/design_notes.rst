@@ -186,7 +186,7 @@ last phases when run falls instead of forcing phase1 high, so that no edge
 reaches the plates at a disable. A held state keeps the plates at their
 levels as the nodes fall together, which is what the fix of review case R9
 needs. It changes the sequence, and it is built as section 2.7 describes and
-reviewed as recorded in doc/design_review.rst, section 3. In the sequence
+reviewed as recorded in the design review record, section 3. In the sequence
 bench on the extracted core the stage-4 pair then stayed at 1.87 V at tt and
 1.95 V at ff_hot, with 1.50 and 1.63 V at the stop.
 
@@ -315,6 +315,29 @@ cells as flow/synth.tcl, but sizes and buffers differently (mux2i, o21ai,
 clock buffers and hold delay cells), so the routed netlist is not the one
 that the pump benches simulate.
 
+3.9 Clock gate shut at ready
+----------------------------
+
+The gated registers were clocked for as long as enable stayed high, and the
+count ran on to 255. The clock gate now closes once ready has risen, the
+discharge release is an inverter on the synchroniser's output instead of a
+register, and the saturation logic is gone. The gate opens again if run,
+ready or the count is upset (design review record, cases C5 and C6), so the
+registers return to the settled state. The count advances on every gated
+edge, one more than the cycles of run. Discharge now falls at the second
+edge after enable rises and run rises at the third, one edge earlier than
+before. Header segment k turns on after 8k + 7 cycles of run, one cycle
+earlier after run, and ready still rises after 200 cycles of run. The logic
+is 12 flip-flops and 51 cells (about 540 transistors against 620).
+
+On the pump bench at tt (``signoff sim``, extracted core) one run of a first
+version of the change (about 570 transistors, the count still held while
+run was low) took 754 s of CPU time against 867 s for the previous logic,
+run beside it. The supply power fell from 2.31 to 2.24 mW, because the
+counter no longer switches once ready has risen, the efficiency rose from
+33.6 to 34.6 % and the start-up fell from 976 to 966 ns. No other figure
+moved by more than 10 mV.
+
 4. Benches
 ==========
 
@@ -357,11 +380,12 @@ blocks now has a name of its own.
 A tt run of the pump bench (schematic, 5.1 us) showed the output within
 19 mV of its final value at 1.8 us and 7.5 mV at 2.0 us, with a time
 constant near 220 ns, and the no-load output within 10 mV of its final
-value 0.9 us after the sink stepped to zero. The timeline is now 4.5 us:
+value 0.9 us after the sink stepped to zero. The timeline is now 4.3 us:
 loaded window 2.0 to 2.4 us, sink off at 2.4 us, no-load window 3.1 to
-3.3 us, disable at 3.3 us and idle window 4.3 to 4.5 us. The bench prints the
-drift of the output across its loaded window, and the row pump_settled
-holds it to 35 mV.
+3.3 us, disable at 3.3 us and idle window 4.2 to 4.3 us. The idle window
+starts 0.9 us after the disable, once the slowest discharge (895 ns to 10 %
+at ff_hot) has ended. The bench prints the drift of the output across its
+loaded window, and the row pump_settled holds it to 35 mV.
 
 4.6 Schematic kit cells and the stress list
 -------------------------------------------
@@ -397,6 +421,23 @@ pair from 2.03 to 2.11 V. The trapezoidal rule took a third fewer time points
 but rang on fast edges, lifting the logic's largest pair from 2.21 to 2.46 V
 and both drivers' from 1.85 to 1.91 V. The benches keep Gear integration
 with bypass off.
+
+4.9 Solver and step cap
+-----------------------
+
+The core, phases, supply and model block decks used the default sparse
+solver. With KLU their figures were the same to the printed digits and each
+run took 15 to 25 % less time (phases at ff_hot 16.0 against 12.1 s, core
+at tt 23.4 against 18.6 s, supply at ff_hot 21.9 against 18.6 s). The
+phases deck keeps its 10 ps step, because at 20 and 50 ps its highest
+crossing moved from 0.296 to 0.305 and 0.307 and the driver pairs by up to
+14 mV.
+
+The pump and sequence decks now cap the internal step at 2 ns instead of
+at the 0.5 ns print step, and the truncation error sets the step. At tt the
+pump deck took 6.6 % fewer time points (44,879 against 48,046), with the
+ripple at 19.78 against 19.45 mV, the output 2.6 mV higher, the disabled
+current at 6.33 against 6.29 uA and every stress figure within 2 mV.
 
 5. Layout
 =========

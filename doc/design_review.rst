@@ -218,3 +218,83 @@ are listed in the following table.
 The reader found no fault in a disable during a stopped clock, in the hold
 with the clock running and run low, in a run rise from either held state,
 in power-up and reset, or in the stress of the stack-node capacitors.
+
+The control logic changed once more (design notes, section 3.9). The clock
+gate of the registers now closes once ready has risen, the discharge is
+released by an inverter on the synchroniser's output, and run rises on the
+next edge, so the sequence keeps its order one edge earlier. The change was
+reviewed in the same way, by one reader who had only the specification and
+the change (its description, the designer's runs and the new RTL). The
+reader ran Icarus benches of the RTL (4,000 random trials with enable and
+reset_n moved 1 ps from clock edges, disables with the gate closed, clock
+stops high and low, low pulses under 2 ns) with no failure, and worked the
+other cases on paper. The finding is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C5
+     - With the gate closed by ready alone, an upset of run or of the count
+       while ready is high (a bit flip, or a short low glitch on enable or
+       reset_n that clears only some registers) leaves the pump stopped or
+       its header off with ready high until the next disable. The previous
+       logic reloaded run and counted up again.
+     - minor
+     - The gate stays open unless ready and run are high and the count
+       has reached 200 (the second reading below), so run returns on the
+       next edge and an upset count climbs again with ready low.
+     - The Icarus bench forces run and the count low after ready and checks
+       that the outputs settle again and the gate closes.
+
+The reader found no fault in the order of discharge release and run rise,
+in the closing of the gate as ready rises, in a disable or a clock stop with
+the gate closed, or in the settling time left to the synchroniser.
+
+A second, smaller change followed: the gate condition of case C5, and a
+count that advances on every gated edge, so that each header segment turns
+on one cycle earlier after run (segment k after 8k + 7 cycles) with ready
+still after 200 cycles of run. It was reviewed in the same way by a second
+reader, with an Icarus bench of normal sequences, disables and re-enables
+after each of the first 210 edges, clock stops, resets and forced upsets.
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C6
+     - With the gate closed on ready, run and the count's top bit, ready
+       upset high while the count is between 128 and 199 closes the gate,
+       so ready reports a settled output up to 72 cycles early and holds
+       until the next disable. The header is already fully on.
+     - minor
+     - The gate now closes on the same count of 200 that sets ready, so a
+       false ready clears on the next edge.
+     - The Icarus bench forces ready high 150 cycles into a ramp and
+       checks every output at every edge to the end of the ramp.
+   * - C7
+     - The count no longer saturates. Every upset of run or ready while
+       settled adds one to it, and the 55th such upset in one enable period
+       wraps it to 0, so the header turns off under load and the soft start
+       runs again with ready low.
+     - minor
+     - None. It takes many upsets within one enable period, and every
+       disable clears the count. The datasheet states it.
+     - None.
+
+An upset of the count's top bit while settled drops ready for about 125
+cycles while every segment stays on, which is the intended recovery and is
+stated in the datasheet. The reader found no fault in the normal sequence,
+in the header turning on one cycle earlier after run, in a disable and
+re-enable after any edge, or in clock stops and resets.

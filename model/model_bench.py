@@ -434,7 +434,7 @@ xcore {' '.join('0' if port == 'vss' else port for port in ports)} pump_core_ope
 .ic {initial}
 .save v(drive1) v(drive2) v(vdd) v(xtop.vdrive) i(vheader) i(vsupply)
 .save {' '.join(f'i(v{port})' for port in ports if port.startswith('sw_'))}
-.options method=gear
+.options method=gear klu
 .control
 set filetype=binary
 tran 20p {t_stop:.6g} uic
@@ -477,14 +477,14 @@ write model_drive.raw
         (self.folder / "model_pump_top.spice").write_text(top)
         period = self.period
         t_clock = 25e-9
-        t_discharge = t_clock + 6 * period + 0.3e-9
-        t_run = t_clock + 7 * period + 0.3e-9
+        t_discharge = t_clock + 5 * period + 0.3e-9
+        t_run = t_clock + 6 * period + 0.3e-9
         t_stop = t_run + 230 * period
         t_from = t_stop - 40 * period
         edge = 150e-12
         ramps = []
         for index in range(8):
-            rise = t_run + 8 * (index + 1) * period
+            rise = t_run + (8 * (index + 1) - 1) * period
             ramps.append(f"vramp{index} ramp{index}_pin 0 pwl(0 0 {rise:.6g} 0 {rise + edge:.6g} {self.vdd})")
             ramps.append(f"rramp{index} ramp{index}_pin ramp{index} {LOGIC_OHM}")
         deck = self.head("model pump: whole pump without logic into 20 pF and the load") + f"""

@@ -28,44 +28,50 @@ module pump_control (
     if (!clear_n) enable_sync <= 2'b00;
     else          enable_sync <= {enable_sync[0], enable};
 
-  // The other registers are clocked only once the synchroniser has passed
-  // enable, which keeps a running clock from drawing current while the pump
-  // is disabled. Their clear is released two edges before their first one.
+  // The other registers are clocked only from the edge after the
+  // synchroniser has passed enable until the pump has settled, which keeps a
+  // running clock from drawing current while the pump is disabled or settled.
+  // Their clear is released two edges before their first one, and they hold
+  // their values while the gate is shut. The gate reopens if run, ready or
+  // the count is upset, so the registers put themselves right.
+  logic clock_enable;
+  assign clock_enable = enable_sync[1] & ~(ready & run & (count >= 8'd200));
+
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (clock),
-    .GATE (enable_sync[1]),
+    .GATE (clock_enable),
     .GCLK (gated_clock)
   );
 
-  // discharge release, then run
-  always_ff @(posedge gated_clock or negedge clear_n)
-    if (!clear_n) discharge <= 1'b1;
-    else          discharge <= ~enable_sync[1];
+  // The pull-downs are released as the synchroniser passes enable, one edge
+  // before run rises.
+  assign discharge = ~enable_sync[1];
 
   // Run is launched on the rising edge, while the clock is high, so the
   // phase generator sees no runt pulse on phase1.
   always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) run <= 1'b0;
-    else          run <= ~discharge;
+    else          run <= enable_sync[1];
 
-  // cycles of run, saturating
+  // gated edges, one more than the cycles of run; the clock gate stops the
+  // count at 201
   always_ff @(posedge gated_clock or negedge clear_n)
-    if (!clear_n)                        count <= 8'd0;
-    else if (run && count != 8'hff)      count <= count + 8'd1;
+    if (!clear_n) count <= 8'd0;
+    else          count <= count + 8'd1;
 
-  // Header ramp, one segment every 8 cycles, decoded from the count. Each
-  // segment input only rises while the count climbs. At a carry it can dip
-  // for about a gate delay (0.33 V at tt as the count passes 64), which the
-  // segment's gate inverter does not pass on. Registers here would cost
-  // eight flip-flops, a third of the logic's transistors and of every
-  // whole-pump run.
+  // Header ramp, one segment every 8 cycles from 7 cycles of run on,
+  // decoded from the count. Each segment input only rises while the count
+  // climbs. At a carry it can dip for about a gate delay (0.33 V at tt as
+  // the count passes 64), which the segment's gate inverter does not pass
+  // on. Registers here would cost eight flip-flops, a third of the logic's
+  // transistors and of every whole-pump run.
   for (genvar segment = 0; segment < 8; segment++) begin : header_ramp
     assign ramp[segment] = count[7:3] > 5'(segment);
   end
 
-  // ready timer
+  // ready after 200 cycles of run; ready shuts the clock gate, so it holds
   always_ff @(posedge gated_clock or negedge clear_n)
-    if (!clear_n)                        ready <= 1'b0;
-    else if (count >= 8'd199)            ready <= 1'b1;
+    if (!clear_n) ready <= 1'b0;
+    else          ready <= count >= 8'd200;
 
 endmodule

@@ -7,8 +7,8 @@
 module pump_control_tb;
 
   // Edges counted from the first rising clock edge after enable rises
-  localparam int DischargeEdge = 3;
-  localparam int RunEdge       = 4;
+  localparam int DischargeEdge = 2;
+  localparam int RunEdge       = 3;
   localparam int StepCycles    = 8;
   localparam int ReadyCycles   = 200;
   localparam real HalfPeriod   = 5.0;
@@ -50,7 +50,7 @@ module pump_control_tb;
     int       segments;
     logic [7:0] thermometer;
     run_cycles = edges - RunEdge;
-    segments   = (run_cycles < 0) ? 0 : run_cycles / StepCycles;
+    segments   = (run_cycles < 0) ? 0 : (run_cycles + 1) / StepCycles;
     if (segments > 8) segments = 8;
     thermometer = 8'((9'd1 << segments) - 9'd1);
     return {edges >= RunEdge, edges < DischargeEdge, thermometer,
@@ -107,6 +107,22 @@ module pump_control_tb;
     end
   endtask
 
+  // The registers must be settled again within the given cycles, and the
+  // gate shut once more.
+  task automatic check_recovery(input int cycles, input string where);
+    int edges_before;
+    repeat (cycles + 1) @(posedge clock);
+    #1 check_outputs(expected_outputs(RunEdge + ReadyCycles), where);
+    edges_before = gated_edges;
+    repeat (20) @(posedge clock);
+    #1 check_outputs(expected_outputs(RunEdge + ReadyCycles), where);
+    if (gated_edges != edges_before || dut.count < 8'(ReadyCycles)) begin
+      failures++;
+      $display("FAIL %0t %s: %0d gated edges after recovery, count %0d",
+               $time, where, gated_edges - edges_before, dut.count);
+    end
+  endtask
+
   task automatic record_edge(input string name, input int seen, input int want);
     $display("%-14s at edge %3d, expected %3d", name, seen, want);
     if (seen != want) failures++;
@@ -153,20 +169,34 @@ module pump_control_tb;
       foreach (rise_ramp[k])
         if (ramp[k] && rise_ramp[k] == 0) rise_ramp[k] = edge_count;
     end
-    record_edge("gated clock", first_gated, DischargeEdge);
+    record_edge("gated clock", first_gated, RunEdge);
     record_edge("discharge low", discharge_fall, DischargeEdge);
     record_edge("run high", rise_run, RunEdge);
     foreach (rise_ramp[k])
-      record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + StepCycles * (k + 1));
+      record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + StepCycles * (k + 1) - 1);
     record_edge("ready high", rise_ready, RunEdge + ReadyCycles);
-    record_edge("last gated", gated_edges + DischargeEdge - 1, edge_count);
+    record_edge("last gated", RunEdge + gated_edges - 1, RunEdge + ReadyCycles);
 
-    // count saturates, outputs hold
-    step_and_check(300, "after saturation");
-    if (dut.count !== 8'hff) begin
+    // gate shut by ready, count and outputs hold
+    first_gated = gated_edges;
+    step_and_check(300, "after ready");
+    if (dut.count !== 8'(ReadyCycles + 1)) begin
       failures++;
-      $display("FAIL count %h, expected ff after 500 cycles of run", dut.count);
+      $display("FAIL count %0d, expected %0d after ready", dut.count, ReadyCycles + 1);
     end
+    if (gated_edges != first_gated) begin
+      failures++;
+      $display("FAIL %0d gated clock edges after ready, expected none", gated_edges - first_gated);
+    end
+
+    // upsets while settled
+    #2 force dut.run = 1'b0;
+    #0.1 release dut.run;
+    check_recovery(1, "run upset after ready");
+    #2 force dut.count = 8'd0;
+    #0.1 release dut.count;
+    check_recovery(ReadyCycles, "count upset after ready");
+    edge_count = RunEdge + ReadyCycles;
 
     // enable dropped when ready, then mid-ramp, away from any edge
     #1.6 enable = 1'b0;
@@ -177,9 +207,12 @@ module pump_control_tb;
     #0.01 check_outputs(Cleared, "enable dropped mid-ramp");
     check_gated_hold(20, "enable low after mid-ramp drop");
 
-    // re-enable starts the ramp from the beginning
+    // re-enable starts the ramp from the beginning; ready upset mid-ramp
     raise_enable();
-    step_and_check(RunEdge + ReadyCycles + 4, "re-enable");
+    step_and_check(RunEdge + 150, "re-enable");
+    #2 force dut.ready = 1'b1;
+    #0.1 release dut.ready;
+    step_and_check(ReadyCycles - 150 + 4, "ready upset mid-ramp");
 
     // clock stopped high, then enable dropped
     @(posedge clock);
