@@ -130,13 +130,14 @@ inverter: a design-review run of the generator alone gave 2.04 V across a
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 5008a84 (`make test`), with the pump core
-simulated from its extracted layout (capacitance only) beside its tub
-junctions, the logic from the kit cells' extracted layout, and the other
-blocks from their schematics. The model column is the model bench of the
-same run at the same corner, against a run of the whole pump without its
-logic. The pump bench feeds the clock through 50 Ohm with 100 ps edges and
-the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
+The figures below come from the clean-clone CI run of commit 0317acf
+(`make test`), with the pump core simulated from its extracted layout
+(capacitance only) beside its tub junctions, the logic from the kit cells'
+extracted layout, and the other blocks from their schematics. The model
+column is the model bench of the same run at the same corner, against a run
+of the whole pump without its logic. The pump bench feeds the clock through
+50 Ohm with 100 ps edges and the supply through 0.5 Ohm, and loads the
+output with 20 pF and 100 uA.
 
 .. list-table::
    :header-rows: 1
@@ -150,21 +151,21 @@ the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
      - Limit
    * - Output at 100 uA (V)
      - 7.76
-     - 7.17
-     - 8.27
+     - 7.18
+     - 8.28
      - 7.74, 7.16, 8.27
      - at least 5.5; 6.0 at tt
    * - Output at 100 uA and 1.7 V supply (V)
      - 7.26
-     - 7.17
-     - 7.30
+     - 7.18
+     - 7.31
      -
      - at least 5.5
    * - Model against transistors (%)
      -
      -
      -
-     - 0.21, 0.23, 0.04
+     - 0.21, 0.24, 0.04
      - at most 5
    * - Output of Eq. 4 read literally, error (%)
      -
@@ -173,33 +174,33 @@ the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
      - 10.0, 13.1, 7.9
      -
    * - Start-up, enable to 90 % (ns)
-     - 976
-     - 1222
-     - 861
+     - 956
+     - 1201
+     - 841
      -
      - at most 2000
    * - Output drift across the loaded window (mV)
      - 5.5
-     - 22.7
+     - 22.0
      - 2.4
      -
      - at most 35
    * - Ripple, 100 uA into 20 pF (mV)
      - 19.4
-     - 39.5
-     - 16.7
+     - 38.3
+     - 16.6
      - 21.6, 21.9, 21.3
      - at most 60
    * - Supply power at 100 uA (mW)
-     - 2.31
-     - 2.02
-     - 2.82
-     - 2.21, 1.91, 2.72
+     - 2.24
+     - 1.96
+     - 2.73
+     - 2.21, 1.91, 2.71
      - at most 4 at tt
    * - Efficiency at 100 uA (%)
-     - 33.6
-     - 35.6
-     - 29.3
+     - 34.7
+     - 36.7
+     - 30.3
      - 35.0, 37.4, 30.5
      - at least 30 at tt (40 stretch)
    * - Output with no load (V)
@@ -209,15 +210,15 @@ the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
      -
      -
    * - Disable to 10 % of the no-load output (ns)
-     - 706
+     - 705
      - 564
      - 895
      -
      -
    * - Supply current disabled, clock running (uA)
-     - 6.29
-     - 5.84
-     - 12.98
+     - 6.34
+     - 5.90
+     - 13.17
      -
      - at most 5 at tt, not met
    * - Plate swing over vdd (%)
@@ -227,16 +228,16 @@ the supply through 0.5 Ohm, and loads the output with 20 pF and 100 uA.
      - 95.4, 94.6, 95.5
      - at least 90
    * - Plate-drive crossing, highest and lowest (fraction of the swing)
-     - 0.32, 0.15
-     - 0.28, 0.16
-     - 0.38, 0.25
+     - 0.32, 0.16
+     - 0.27, 0.17
+     - 0.39, 0.21
      -
      - below 0.5, above 0.1 (phases bench)
 
 The model's supply power and efficiency are those of the run without the
 logic, so they leave out the logic's share. The ripple of the model counts
-only the load's charge packet, and it misses at ss_cold (40.7 mV against
-21.9 mV on the run without logic).
+only the load's charge packet, and it misses at ss_cold (21.9 mV against
+38.5 mV on the run without logic).
 
 The schematic core was last simulated in the whole pump in the CI run of
 the previous landing, with the earlier phase generator and control logic:
@@ -263,7 +264,7 @@ point and its error).
 
 The start-up and ripple plots are drawn by scripts/datasheet_plots.py
 (`make datasheet-plots`) from the output that the pump bench wrote in
-the clean-clone CI run of commit 5008a84, at tt with the extracted core.
+the clean-clone CI run of commit 0317acf, at tt with the extracted core.
 
 .. figure:: pump_startup.png
 
@@ -285,8 +286,8 @@ Every terminal pair of every device in the simulated netlist is measured
 through the whole pump bench (enable, the loaded window, the sink stepped to
 zero and the disable from the no-load output) and through the sequence bench
 (a re-enable 200 ns into a discharge, then a clock stopped low with enable
-high and a disable). The largest pairs in the clean-clone CI run of commit 5008a84 are listed below, the
-larger of the two benches at each corner.
+high and a disable). The largest pairs in the clean-clone CI run of commit
+0317acf are listed below, the larger of the two benches at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -310,12 +311,12 @@ larger of the two benches at each corner.
    * - 1.8 V, plate drivers (V)
      - 1.83
      - 1.73
-     - 1.93
+     - 1.92
      - 2.0
    * - 1.8 V, driver supply (V)
-     - 1.86
+     - 1.87
      - 1.78
-     - 1.95
+     - 1.97
      - 2.0
    * - 1.8 V, kit cells of the logic (V)
      - 2.20
@@ -333,7 +334,7 @@ larger of the two benches at each corner.
      - 3.67
      - 5, the kit's model range
 
-After the stopped-clock disable the highest stage node was 0.10, 0.05 and
+After the stopped-clock disable the highest stage node was 0.10, 0.06 and
 0.13 V 1.1 us later (tt, ss_cold, ff_hot). The inner nodes of the kit's
 dfrtp_1 flip-flops rise past the rail at their own clock edges, so the logic
 holds the stress row open (section 10).
@@ -415,7 +416,8 @@ transistors, and simulated in every whole-pump run from the kit cells'
 extracted layout. It is also taken through the stock OpenROAD flow
 (`make control-flow`) at the slow and fast corners with 5 % derates.
 
-The logic's figures in the clean-clone CI run of commit 5008a84 are listed below.
+The logic's figures in the clean-clone CI run of commit 0317acf are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -434,10 +436,10 @@ The logic's figures in the clean-clone CI run of commit 5008a84 are listed below
      - 0
      - 0
    * - Worst setup slack, slow and fast (ns)
-     - 3.87
+     - 3.90
      - at least 0
    * - Worst hold slack, slow and fast (ns)
-     - 0.150
+     - 0.148
      - at least 0
 
 The flow's own synthesis sizes and buffers the logic differently from the
@@ -460,7 +462,7 @@ attempts.
        (ss_cold) and 2.17 V (ff_hot) between inner nodes of their dfrtp_1
        flip-flops. Every hand-written block holds 2.0 V by its own rows.
    * - shutdown_current
-     - 6.29 uA at tt with the clock running and enable low. The two
+     - 6.34 uA at tt with the clock running and enable low. The two
        free-running synchroniser flip-flops and the clock gate set the floor.
 
-The efficiency stretch row (40 %) is not met, at 33.6 % at tt.
+The efficiency stretch row (40 %) is not met, at 34.7 % at tt.

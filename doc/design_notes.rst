@@ -178,8 +178,8 @@ stops low with enable high, so phase2 stays high and the output droops
 under the 100 uA load for 90 ns. At the disable the phase generator parks
 phase1 high and phase2 low, so every stage swaps its plates once more, and
 the pair just after that edge is the normal pair plus the droop. Stage 4
-reached 2.14 V (1.75 V plus 0.39 V of droop). In the CI run named in
-README.md, on the extracted core, it reached 2.08 V at tt and 2.14 V at
+reached 2.14 V (1.75 V plus 0.39 V of droop). In the clean-clone CI run of
+commit bf0e40f, on the extracted core, it reached 2.08 V at tt and 2.14 V at
 ff_hot. The longer the clock is
 stopped, the larger the droop. The fix is a phase generator that holds its
 last phases when run falls instead of forcing phase1 high, so that no edge
@@ -265,7 +265,7 @@ a pfet of an o31ai_1: the node inside its three-pfet stack rose to 2.33 V
 (0.5 V past vdd, where the extracted junction clamps it) at an input edge
 735 ns into the run. Synthesis now leaves out every gate with three or more
 transistors in series, so the logic is built from two-high stacks and
-flip-flops (67 cells against 57). In the CI run named in README.md the
+flip-flops (67 cells against 57). In the clean-clone CI run of commit 5a05bc0 the
 largest logic pair fell only to 2.22 V at tt, now between inner nodes of the
 dfrtp_1 flip-flops, and the row stays open after these three attempts. The
 phase generator also reached 2.06 V at ff_hot, where the 1.9 V rail leaves
@@ -336,7 +336,10 @@ run was low) took 754 s of CPU time against 867 s for the previous logic,
 run beside it. The supply power fell from 2.31 to 2.24 mW, because the
 counter no longer switches once ready has risen, the efficiency rose from
 33.6 to 34.6 % and the start-up fell from 976 to 966 ns. No other figure
-moved by more than 10 mV.
+moved by more than 10 mV. In the clean-clone CI run of commit 0317acf, with
+the final logic, the driver supply's largest pair rose by 4 to 19 mV against
+the previous landing's run (1.97 V at ff_hot in the sequence bench, against
+1.95 V), and every other block pair stayed within 5 mV.
 
 4. Benches
 ==========

@@ -32,32 +32,32 @@ When run falls the phase generator holds its last phases, one high and one low, 
 
 The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.0 to 2.4 us and prints its drift across that window, steps the sink to zero at 2.4 us, and disables at 3.3 us from the no-load output. Every terminal pair of every device in the simulated netlist is measured through the whole run. The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
 
-The table below gives the figures of the clean-clone CI run of commit 5008a84 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic) and the schematic core in the previous landing's CI run, whose phase generator and logic were the earlier ones. No whole-pump run of the present design used the schematic core.
+The table below gives the figures of the clean-clone CI run of commit 0317acf (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic) and the schematic core in the clean-clone CI run of commit 5a05bc0, whose phase generator and logic were the earlier ones. No whole-pump run of the present design used the schematic core.
 
-| Figure | tt extracted | ss_cold extracted | ff_hot extracted | Model (tt, ss_cold, ff_hot) | Schematic, previous landing (tt, ss_cold, ff_hot) | Limit |
+| Figure | tt extracted | ss_cold extracted | ff_hot extracted | Model (tt, ss_cold, ff_hot) | Schematic, commit 5a05bc0 (tt, ss_cold, ff_hot) | Limit |
 |---|---|---|---|---|---|---|
-| Output at 100 uA (V) | 7.76 | 7.17 | 8.27 | 7.74, 7.16, 8.27 | 7.74, 7.16, 8.25 | at least 5.5; 6.0 at tt |
-| Output at 100 uA, 1.7 V supply (V) | 7.26 | 7.17 | 7.30 |  | 7.24, 7.16, 7.28 | at least 5.5 |
-| Model against transistors (%) |  |  |  | 0.21, 0.23, 0.04 |  | at most 5 |
-| Output drift across the loaded window (mV) | 5.5 | 22.7 | 2.4 |  |  | at most 35 (own row) |
-| Start-up to 90 % (ns) | 976 | 1222 | 861 |  | 982, 1236, 867 | at most 2000 |
-| Ripple, 100 uA into 20 pF (mV) | 19.4 | 39.5 | 16.7 | 21.6, 21.9, 21.3 | 14.5, 16.4, 15.5 | at most 60 |
-| Supply power at 100 uA (mW) | 2.31 | 2.02 | 2.82 |  | 2.25, 1.96, 2.76 | at most 4 at tt |
-| Efficiency at 100 uA (%) | 33.6 | 35.6 | 29.3 |  | 34.4, 36.5, 29.9 | at least 30 at tt (40 stretch) |
-| Largest 1.8 V device pair (V) | 2.20 | 2.21 | 2.17 |  | 2.22, 2.21, 2.16 | at most 2.0, not met |
+| Output at 100 uA (V) | 7.76 | 7.18 | 8.28 | 7.74, 7.16, 8.27 | 7.74, 7.16, 8.25 | at least 5.5; 6.0 at tt |
+| Output at 100 uA, 1.7 V supply (V) | 7.26 | 7.18 | 7.31 |  | 7.24, 7.16, 7.28 | at least 5.5 |
+| Model against transistors (%) |  |  |  | 0.21, 0.24, 0.04 |  | at most 5 |
+| Output drift across the loaded window (mV) | 5.5 | 22.0 | 2.4 |  |  | at most 35 (own row) |
+| Start-up to 90 % (ns) | 956 | 1201 | 841 |  | 982, 1236, 867 | at most 2000 |
+| Ripple, 100 uA into 20 pF (mV) | 19.4 | 38.3 | 16.6 | 21.6, 21.9, 21.3 | 14.5, 16.4, 15.5 | at most 60 |
+| Supply power at 100 uA (mW) | 2.24 | 1.96 | 2.73 |  | 2.25, 1.96, 2.76 | at most 4 at tt |
+| Efficiency at 100 uA (%) | 34.7 | 36.7 | 30.3 |  | 34.4, 36.5, 29.9 | at least 30 at tt (40 stretch) |
+| Largest 1.8 V device pair (V) | 2.20 | 2.19 | 2.17 |  | 2.22, 2.21, 2.16 | at most 2.0, not met |
 | of which in the pump core, with the sequence bench (V) | 1.87 | 1.67 | 1.95 |  |  | at most 2.0 (own rows) |
 | of which in the phase generator (V) | 1.89 | 1.83 | 1.97 |  |  | at most 2.0 (own rows) |
-| of which in the plate drivers (V) | 1.83 | 1.73 | 1.93 |  |  | at most 2.0 (own rows) |
-| of which in the driver supply (V) | 1.86 | 1.78 | 1.95 |  |  | at most 2.0 (own rows) |
+| of which in the plate drivers (V) | 1.83 | 1.73 | 1.92 |  |  | at most 2.0 (own rows) |
+| of which in the driver supply (V) | 1.87 | 1.78 | 1.97 |  |  | at most 2.0 (own rows) |
 | Largest g5v0d10v5 pair (V) | 8.59 | 8.06 | 9.01 |  | 8.59, 8.06, 9.01 | at most 10.5 |
 | Output with no load (V) | 8.45 | 7.96 | 8.89 |  | 8.44, 7.95, 8.89 |  |
-| Supply current disabled, clock running (uA) | 6.29 | 5.84 | 12.98 |  | 49, 46, 60 | at most 5 at tt (own row), not met |
-| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.15 | 0.28, 0.16 | 0.38, 0.25 |  |  |  |
-| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.05 | 0.13 |  |  | -0.3 to 0.5 (own row) |
+| Supply current disabled, clock running (uA) | 6.34 | 5.90 | 13.17 |  | 49, 46, 60 | at most 5 at tt (own row), not met |
+| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.16 | 0.27, 0.17 | 0.39, 0.21 |  |  |  |
+| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.06 | 0.13 |  |  | -0.3 to 0.5 (own row) |
 
 The kit cells of the logic hold the 1.8 V stress row open, and the disabled current stays above its own row, both in signoff/pending with their reasons. The phase generator now holds its phases when run falls, which took the stage-4 pair at the stopped-clock disable of the sequence bench from 2.14 V to 1.95 V at ff_hot. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws (lowest crossing 0.17, highest 0.27 over the draws). The core bench carries the locked row core_output in signoff/pump_core.toml on the extracted core. The core, phases and shutdown benches were also run once at the six crossings of the ranges on the extracted core (doc/crossings.rst, `make crossings`): every block works there, the plate drives cross at 0.17 to 0.29 of the swing with no overlap, and the largest 1.8 V pair of the phase generator is 1.98 V (ff, 1.9 V, -40 C, low MIM capacitance).
 
-CI time was measured in a clean clone of commit 5008a84, on this machine with 8 cores: 22 min 35 s of wall time and 117 CPU minutes (6,958 s of user and 67 s of system time), against 29 min 22 s and 163 CPU minutes for the previous landing. The header ramp decoded from the run counter removed eight flip-flops, about a third of the logic's transistors, which take 93 % of every whole-pump run (design notes, sections 3.7 and 4.8). The eight whole-pump runs still take most of the time, so the CPU time stays above the aim of 100 core-minutes, and a 2-core machine would need about an hour. One whole-pump record run (`make steps`) ran beside that CI run. A later clean-clone run of commit cd7fbae, alone on the machine, took 21 min 8 s and 126 CPU minutes (7,513 s of user and 69 s of system time), with the same figures.
+CI time was measured in a clean clone of commit 0317acf, on this machine with 8 cores: 18 min 26 s of wall time and 104.3 CPU minutes in all (6,195 s of user and 63 s of system time). Of these, the 175 ngspice runs took 100.2 core-minutes (6,015 s, read from /proc every 0.25 s while CI ran, so slightly low), against an aim of under 100; the eight whole-pump runs took about 80 of them. The previous landing took 21 min 8 s and 126 CPU minutes in all. The clock gate now shuts once ready has risen, the logic lost a flip-flop, two buffers and its saturation logic (about 540 transistors against 620), and the whole-pump decks cap the internal step at 2 ns instead of at the print step, which took 15 to 29 % off each whole-pump run against the previous landing (design notes, sections 3.9 and 4.9). The block decks moved to the KLU solver with the same figures. On a 2-core machine the same work would take about 55 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
