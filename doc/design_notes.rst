@@ -349,7 +349,8 @@ the previous landing's run (1.97 V at ff_hot in the sequence bench, against
 
 A print step of 10 ps also caps ngspice's internal step, and a 3 us run of
 the logic alone would have taken about 50 minutes. The pump bench uses a
-0.5 ns step and the KLU solver.
+0.5 ns print step and the KLU solver (and, since section 4.9, a 2 ns cap
+on the internal step).
 
 4.2 Empty windows measure zero
 ------------------------------
