@@ -34,8 +34,10 @@ module pump_control (
   // Their clear is released two edges before their first one, and they hold
   // their values while the gate is shut. The gate reopens if run, ready or
   // the count is upset, so the registers put themselves right.
+  localparam logic [7:0] ReadyCount = 8'd200;
+
   logic clock_enable;
-  assign clock_enable = enable_sync[1] & ~(ready & run & (count >= 8'd200));
+  assign clock_enable = enable_sync[1] & ~(ready & run & (count >= ReadyCount));
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK  (clock),
@@ -72,6 +74,6 @@ module pump_control (
   // ready after 200 cycles of run; ready shuts the clock gate, so it holds
   always_ff @(posedge gated_clock or negedge clear_n)
     if (!clear_n) ready <= 1'b0;
-    else          ready <= count >= 8'd200;
+    else          ready <= count >= ReadyCount;
 
 endmodule

@@ -135,6 +135,7 @@ module pump_control_tb;
   initial begin
     int discharge_fall;
     int first_gated;
+    int gated_at_ready;
     int rise_run;
     int rise_ready;
     int rise_ramp [8];
@@ -178,15 +179,15 @@ module pump_control_tb;
     record_edge("last gated", RunEdge + gated_edges - 1, RunEdge + ReadyCycles);
 
     // gate shut by ready, count and outputs hold
-    first_gated = gated_edges;
+    gated_at_ready = gated_edges;
     step_and_check(300, "after ready");
     if (dut.count !== 8'(ReadyCycles + 1)) begin
       failures++;
       $display("FAIL count %0d, expected %0d after ready", dut.count, ReadyCycles + 1);
     end
-    if (gated_edges != first_gated) begin
+    if (gated_edges != gated_at_ready) begin
       failures++;
-      $display("FAIL %0d gated clock edges after ready, expected none", gated_edges - first_gated);
+      $display("FAIL %0d gated clock edges after ready, expected none", gated_edges - gated_at_ready);
     end
 
     // upsets while settled
@@ -196,7 +197,6 @@ module pump_control_tb;
     #2 force dut.count = 8'd0;
     #0.1 release dut.count;
     check_recovery(ReadyCycles, "count upset after ready");
-    edge_count = RunEdge + ReadyCycles;
 
     // enable dropped when ready, then mid-ramp, away from any edge
     #1.6 enable = 1'b0;
