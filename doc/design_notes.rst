@@ -430,8 +430,9 @@ with bypass off.
 -----------------------
 
 The core, phases, supply and model block decks used the default sparse
-solver. With KLU their figures were the same to the printed digits and each
-run took 15 to 25 % less time (phases at ff_hot 16.0 against 12.1 s, core
+solver. In single runs of their decks (extracted core, decks as the
+clean-clone CI run of commit cd7fbae wrote them), KLU gave the same figures
+to the printed digits and each run took 15 to 25 % less time (phases at ff_hot 16.0 against 12.1 s, core
 at tt 23.4 against 18.6 s, supply at ff_hot 21.9 against 18.6 s). The
 phases deck keeps its 10 ps step, because at 20 and 50 ps its highest
 crossing moved from 0.296 to 0.305 and 0.307 and the driver pairs by up to
@@ -439,9 +440,18 @@ crossing moved from 0.296 to 0.305 and 0.307 and the driver pairs by up to
 
 The pump and sequence decks now cap the internal step at 2 ns instead of
 at the 0.5 ns print step, and the truncation error sets the step. At tt the
-pump deck took 6.6 % fewer time points (44,879 against 48,046), with the
-ripple at 19.78 against 19.45 mV, the output 2.6 mV higher, the disabled
-current at 6.33 against 6.29 uA and every stress figure within 2 mV.
+pump deck (extracted core, first version of the logic of section 3.9) took
+6.6 % fewer time points (44,879 against 48,046), with the ripple at 19.78
+against 19.45 mV, the output 2.6 mV higher, the disabled current at 6.33
+against 6.29 uA and every stress figure within 2 mV.
+
+A clock drawn as a smooth square wave (a B source with tanh edges of the
+same 100 ps) took 36 % fewer time points on a 400 ns piece, because the
+pulse source's corners are breakpoints that restart the integration at
+every edge. Over the whole pump deck at ff_hot with the 2 ns cap, though,
+the step passed over clock edges, and the output read 5.66 V with 1.8 V of
+ripple against 8.28 V and 16.8 mV. The benches keep the pulse source, whose
+breakpoints place a time point on every edge.
 
 5. Layout
 =========

@@ -57,7 +57,7 @@ The table below gives the figures of the clean-clone CI run of commit 0317acf (e
 
 The kit cells of the logic hold the 1.8 V stress row open, and the disabled current stays above its own row, both in signoff/pending with their reasons. The phase generator now holds its phases when run falls, which took the stage-4 pair at the stopped-clock disable of the sequence bench from 2.14 V to 1.95 V at ff_hot. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws (lowest crossing 0.17, highest 0.27 over the draws). The core bench carries the locked row core_output in signoff/pump_core.toml on the extracted core. The core, phases and shutdown benches were also run once at the six crossings of the ranges on the extracted core (doc/crossings.rst, `make crossings`): every block works there, the plate drives cross at 0.17 to 0.29 of the swing with no overlap, and the largest 1.8 V pair of the phase generator is 1.98 V (ff, 1.9 V, -40 C, low MIM capacitance).
 
-CI time was measured in a clean clone of commit 0317acf, on this machine with 8 cores: 18 min 26 s of wall time and 104.3 CPU minutes in all (6,195 s of user and 63 s of system time). Of these, the 175 ngspice runs took 100.2 core-minutes (6,015 s, read from /proc every 0.25 s while CI ran, so slightly low), against an aim of under 100; the eight whole-pump runs took about 80 of them. The previous landing took 21 min 8 s and 126 CPU minutes in all. The clock gate now shuts once ready has risen, the logic lost a flip-flop, two buffers and its saturation logic (about 540 transistors against 620), and the whole-pump decks cap the internal step at 2 ns instead of at the print step, which took 15 to 29 % off each whole-pump run against the previous landing (design notes, sections 3.9 and 4.9). The block decks moved to the KLU solver with the same figures. On a 2-core machine the same work would take about 55 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit 6a5f4cc, on this machine with 8 cores: 14 min 37 s of wall time and 84.2 CPU minutes in all (4,999 s of user and 55 s of system time), of which the 174 ngspice runs took 80.7 core-minutes (4,843 s, read from /proc every 0.25 s while CI ran, so slightly low), against an aim of under 100. The eight whole-pump runs took about 63 of them. The same runs vary with the load on the machine: the clean-clone run of commit 0317acf, whose synthesised logic and decks are the same and whose figures are the same to the printed digits, took 18 min 26 s, 104.3 CPU minutes and 100.2 core-minutes of ngspice. The previous landing took 21 min 8 s and 126 CPU minutes in all. The clock gate now shuts once ready has risen, the logic lost a flip-flop, two buffers and its saturation logic (about 540 transistors against 620), and the whole-pump decks cap the internal step at 2 ns instead of at the print step, which took 15 to 29 % off each whole-pump run against the previous landing in the 0317acf run (design notes, sections 3.9 and 4.9). The block decks moved to the KLU solver with the same figures. On a 2-core machine the same work would take about 45 to 55 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
