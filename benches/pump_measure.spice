@@ -46,7 +46,48 @@ let vout_bottom = -1
 meas tran vout_v avg v(vout) from=$t_loaded_from to=$t_loaded_to
 meas tran vout_top max v(vout) from=$t_loaded_from to=$t_loaded_to
 meas tran vout_bottom min v(vout) from=$t_loaded_from to=$t_loaded_to
-let ripple_mv = (vout_top - vout_bottom) * 1000
+let ripple_window_mv = (vout_top - vout_bottom) * 1000
+
+* ------------------------------------------------------- ripple per period ---
+* Largest peak-to-peak within one clock period, periods counted from the
+* start of the loaded window, so the drift of the output stays out of it
+let period = -1
+if $?t_period
+  let period = $t_period
+end
+let periods = 0
+if period > 0
+  let periods = floor(($t_loaded_to - $t_loaded_from) / period * (1 + 1e-9))
+  if periods < 1
+    echo "measure failed: loaded window shorter than one clock period"
+    let missing = missing + 1
+  end
+else
+  echo "measure failed: t_period missing or not above zero"
+  let missing = missing + 1
+end
+let ripple_mv = -1
+let index = 0
+while index < periods
+  let period_from = $t_loaded_from + index * period
+  let period_to = period_from + period
+  let period_top = -1
+  let period_bottom = -1
+  meas tran period_top max v(vout) from=$&period_from to=$&period_to
+  meas tran period_bottom min v(vout) from=$&period_from to=$&period_to
+  if period_top < 0
+    echo "measure failed: period_top"
+    let missing = missing + 1
+  end
+  if period_bottom < 0
+    echo "measure failed: period_bottom"
+    let missing = missing + 1
+  end
+  if (period_top - period_bottom) * 1000 > ripple_mv
+    let ripple_mv = (period_top - period_bottom) * 1000
+  end
+  let index = index + 1
+end
 
 * Drift across the loaded window, from the averages of its first and last
 * fifths, shows that the output had settled.
@@ -153,6 +194,10 @@ if vout_bottom < 0
   echo "measure failed: vout_bottom"
   let missing = missing + 1
 end
+if ripple_mv < 0
+  echo "measure failed: ripple_mv"
+  let missing = missing + 1
+end
 if vout_early < 0
   echo "measure failed: vout_early"
   let missing = missing + 1
@@ -216,6 +261,7 @@ else
   echo "vout_v = $&vout_v"
   echo "startup_ns = $&startup_ns"
   echo "ripple_mv = $&ripple_mv"
+  echo "ripple_window_mv = $&ripple_window_mv"
   echo "vout_drift_mv = $&vout_drift_mv"
   echo "supply_mw = $&supply_mw"
   echo "efficiency_pct = $&efficiency_pct"

@@ -36,7 +36,7 @@ bsink   vout_sink 0 i = 100u * min(1, max(0, v(vout_sink) / 0.3))
 
 * ------------------------------------------------------------ measurements ---
 .save v(vout) v(enable) v(vdd_pin) v(clock) v(ready)
-.save v(xtop.v1) v(xtop.v2) v(xtop.v3) v(xtop.run) v(xtop.discharge)
+.save v(xtop.v0) v(xtop.v1) v(xtop.v2) v(xtop.v3) v(xtop.run) v(xtop.discharge)
 .save v(xtop.xcore.xstage1_plate_a) v(xtop.xcore.xstage1_plate_b)
 .save v(xtop.xcore.xstage2_plate_a) v(xtop.xcore.xstage2_plate_b)
 .save v(xtop.xcore.xstage3_plate_a) v(xtop.xcore.xstage3_plate_b)
@@ -57,6 +57,7 @@ tran 0.5n $t_stop 0 2n uic
 .endc
 
 .include $ROOT/benches/sequence_measure.spice
+.include $ROOT/benches/forward_step_measure.spice
 .include $ROOT/build/stress/sequence_stress.spice
 
 .end

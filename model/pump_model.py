@@ -9,9 +9,10 @@ import math
 import sys
 
 STAGES = 4
-STAGE_KEYS = ("c_f", "cpar_f", "ron_n_ohm", "ron_p_ohm", "reverse_c")
+STAGE_KEYS = ("c_f", "cpar_f", "ron_n_ohm", "ron_p_ohm", "reverse_c", "returned_c")
 POSITIVE_KEYS = ("vdd", "clock_hz", "cload_f", "input_ohm", "header_ohm")
-SIGNED_KEYS = ("supply_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c")
+SIGNED_KEYS = ("supply_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c",
+               "droop_fraction")
 
 
 class ModelError(ValueError):
@@ -37,8 +38,9 @@ def check(parameters):
         raise ModelError("parameters are not a table")
     checked = {key: read_number(parameters, key, "", True) for key in POSITIVE_KEYS}
     checked.update({key: read_number(parameters, key, "", False) for key in SIGNED_KEYS})
-    if checked["supply_ohm"] < 0:
-        raise ModelError("parameter supply_ohm is negative")
+    for key in ("supply_ohm", "droop_fraction"):
+        if checked[key] < 0:
+            raise ModelError(f"parameter {key} is negative")
     stages = parameters.get("stages")
     if not isinstance(stages, list) or len(stages) != STAGES:
         raise ModelError(f"parameter stages must list {STAGES} stages")
@@ -47,10 +49,11 @@ def check(parameters):
         if not isinstance(stage, dict):
             raise ModelError(f"stage {number} is not a table")
         where = f" of stage {number}"
-        values = {key: read_number(stage, key, where, key != "cpar_f" and key != "reverse_c")
+        values = {key: read_number(stage, key, where, key in ("c_f", "ron_n_ohm", "ron_p_ohm"))
                   for key in STAGE_KEYS}
-        if values["cpar_f"] < 0:
-            raise ModelError(f"parameter cpar_f{where} is negative")
+        for key in ("cpar_f", "returned_c"):
+            if values[key] < 0:
+                raise ModelError(f"parameter {key}{where} is negative")
         checked["stages"].append(values)
     return checked
 
@@ -100,6 +103,21 @@ def stage_gain_eq4(stage, swing, load, clock):
     return swing * c / (c + stage["cpar_f"]) - rout * load
 
 
+def output_ripple(parameters, load, clock):
+    """Peak-to-peak of the output within one period: dip plus droop.
+
+    At each crossing the last stage draws its returned charge from the output
+    before it delivers, which makes the dip. Between the crossings the output
+    capacitor carries the droop fraction of the load's charge of a half
+    period by itself, a fraction of 1 for a transfer that ends at the edge.
+    The droop leads into the dip, so the two add.
+    """
+    c_out = parameters["cload_f"]
+    dip = parameters["stages"][-1]["returned_c"] / c_out
+    droop = parameters["droop_fraction"] * load / (2 * clock) / c_out
+    return dip + droop
+
+
 def evaluate(parameters, load, vdd=None, clock=None):
     """Output, stage nodes, ripple and power of the pump."""
     checked = check(parameters)
@@ -116,8 +134,7 @@ def evaluate(parameters, load, vdd=None, clock=None):
         nodes.append(nodes[-1] + stage_gain(stage, swing, load, clock))
     vout_eq4 = v0 + sum(stage_gain_eq4(stage, swing, load, clock) for stage in stages)
 
-    # The last plate and the load share each packet of charge
-    ripple = load / (2 * clock * (checked["cload_f"] + stages[-1]["c_f"]))
+    ripple = output_ripple(checked, load, clock)
 
     supply_w = vdd * supply
     if supply_w <= 0 and load > 0:

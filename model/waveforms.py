@@ -99,6 +99,29 @@ def peak_to_peak(time, values, start, stop):
     return float(v.max() - v.min())
 
 
+def period_peak_to_peak(time, values, period, start, stop):
+    """Largest peak-to-peak within one period, periods counted from start.
+
+    A part period left at the end of the window is not used.
+    """
+    _check_window(time, start, stop)
+    if not period > 0:
+        raise MeasureError(f"period {period:g} s is not above zero")
+    count = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s is shorter than one "
+                           f"period of {period:g} s")
+    return max(peak_to_peak(time, values, start + index * period,
+                            min(start + (index + 1) * period, stop))
+               for index in range(count))
+
+
+def running_integral(time, values):
+    """Trapezoidal integral from the first point to every point."""
+    steps = (values[1:] + values[:-1]) * np.diff(time) / 2
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 def crossings(time, first, second):
     """Times where first - second changes sign, and +1 where first rises past second."""
     gap = first - second
@@ -116,6 +139,10 @@ def crossings(time, first, second):
 # rising plate pushes back into the stage input and what its falling plate
 # draws back from the stage output; the other two flows of the edge are
 # undone by the refill and the transfer that follow, so they cost no output.
+# They do move the output for a while, though. The returned charge of a stage
+# is the most that its two output switches together have drawn from the
+# stage output at any time in the half period, counted from its start, which
+# is the charge behind the dip of the output at each edge.
 
 def edge_figures(time, drive1, drive2, switch_currents, period, start, stop):
     """Swing, crossing level and reverse charge per edge of each stage.
@@ -136,7 +163,7 @@ def edge_figures(time, drive1, drive2, switch_currents, period, start, stop):
     if np.any(senses[1:] == senses[:-1]):
         raise MeasureError("drive crossings do not alternate")
 
-    highs, lows, levels, reverse = [], [], [], {}
+    highs, lows, levels, reverse, returned = [], [], [], {}, {}
     for crossing, sense in zip(times, senses):
         before = crossing - lead
         rising, falling = (drive1, drive2) if sense > 0 else (drive2, drive1)
@@ -148,6 +175,9 @@ def edge_figures(time, drive1, drive2, switch_currents, period, start, stop):
             pushed = -integral(time, currents[("n", rise_side)], before, before + period / 2)
             drawn = integral(time, currents[("p", fall_side)], before, before + period / 2)
             reverse.setdefault(stage, []).append(pushed + drawn)
+            t, output = _clip(time, currents[("p", "a")] + currents[("p", "b")],
+                              before, before + period / 2)
+            returned.setdefault(stage, []).append(float(running_integral(t, output).max()))
     high, low = float(np.mean(highs)), float(np.mean(lows))
     swing = high - low
     if swing <= 0:
@@ -155,7 +185,8 @@ def edge_figures(time, drive1, drive2, switch_currents, period, start, stop):
     return {"swing": swing, "high": high, "low": low,
             "crossing": (float(np.mean(levels)) - low) / swing,
             "edges": len(times),
-            "reverse": {stage: float(np.mean(values)) for stage, values in reverse.items()}}
+            "reverse": {stage: float(np.mean(values)) for stage, values in reverse.items()},
+            "returned": {stage: float(np.mean(values)) for stage, values in returned.items()}}
 
 
 # --------------------------------------------------------------- plate swing ---

@@ -65,6 +65,58 @@ def test_window_figures():
         waveforms.mean(time, triangle, 2e-9, 1e-9)
 
 
+def sawtooth_on_ramp(time, bump_at=None):
+    """40 mV rising over 9 ns and falling in 1 ns every period, on a ramp of
+    1 mV/ns, with an optional 30 mV triangle in the period from bump_at."""
+    phase = np.mod(time, PERIOD)
+    tooth = np.where(phase < 9e-9, phase / 9e-9, (PERIOD - phase) / 1e-9) * 40e-3
+    values = tooth + time * 1e6
+    if bump_at is not None:
+        values += np.interp(time, [bump_at, bump_at + 4.5e-9, bump_at + 9e-9], [0, 30e-3, 0],
+                            left=0, right=0)
+    return values
+
+
+def test_ripple_per_period_leaves_out_the_ramp():
+    time = np.linspace(0, 100e-9, 100001)
+    values = sawtooth_on_ramp(time)
+    # each period rises by 40 + 9 mV; the window by 40 + 79 - 20 mV
+    assert waveforms.period_peak_to_peak(time, values, PERIOD, 20e-9, 80e-9) == pytest.approx(
+        49e-3, abs=1e-5)
+    assert waveforms.peak_to_peak(time, values, 20e-9, 80e-9) == pytest.approx(99e-3, abs=1e-5)
+    # a part period at the end is left out
+    assert waveforms.period_peak_to_peak(time, values, PERIOD, 20e-9, 35e-9) == pytest.approx(
+        49e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("bump_at", [20e-9, 70e-9])
+def test_worst_period_early_or_late(bump_at):
+    time = np.linspace(0, 100e-9, 100001)
+    values = sawtooth_on_ramp(time, bump_at)
+    # the triangle peaks 4.5 ns into the tooth, 20 + 4.5 mV above its start
+    assert waveforms.period_peak_to_peak(time, values, PERIOD, 20e-9, 80e-9) == pytest.approx(
+        54.5e-3, abs=1e-5)
+
+
+def test_ripple_per_period_fails_without_a_whole_period():
+    time = np.linspace(0, 100e-9, 1001)
+    values = sawtooth_on_ramp(time)
+    with pytest.raises(MeasureError, match="shorter than one period"):
+        waveforms.period_peak_to_peak(time, values, PERIOD, 20e-9, 29e-9)
+    with pytest.raises(MeasureError, match="not above zero"):
+        waveforms.period_peak_to_peak(time, values, 0.0, 20e-9, 80e-9)
+    with pytest.raises(MeasureError, match="outside the run"):
+        waveforms.period_peak_to_peak(time, values, PERIOD, 20e-9, 120e-9)
+
+
+def test_running_integral():
+    time = np.linspace(0, 2e-9, 2001)
+    running = waveforms.running_integral(time, np.full_like(time, 3e-3))
+    assert running[0] == 0
+    assert running[1000] == pytest.approx(3e-12, rel=1e-9)
+    assert running[-1] == pytest.approx(6e-12, rel=1e-9)
+
+
 def pulse(time, centre, charge, width=0.2e-9):
     """Triangle of the given area centred on each time in centre."""
     shape = np.zeros_like(time)
@@ -121,6 +173,9 @@ def test_edge_figures_known_answer():
     assert figures["edges"] == 11
     assert figures["reverse"][1] == pytest.approx(70e-15, abs=0.5e-15)
     assert figures["reverse"][2] == pytest.approx(15e-15, abs=0.5e-15)
+    # both output switches draw at the crossing before the rising plate delivers
+    assert figures["returned"][1] == pytest.approx(350e-15, abs=0.5e-15)
+    assert figures["returned"][2] == pytest.approx(305e-15, abs=0.5e-15)
 
 
 def test_crossing_level_follows_the_edge_offset():

@@ -23,13 +23,14 @@ import pump_model  # noqa: E402
 # 0.05 pC / 2.5 pF = 0.02 V, and 20 Ohm switches settle fully (tau 50 ps).
 # Gain 1.414615 V, so vout = 1.76 + 4 x 1.414615 = 7.418462 V.
 # Eq. 4: 1.634615 - 100 uA x (4000 + 40) Ohm = 1.230615 V a stage, 6.682462 V.
-# Ripple 100 uA / (2 x 100 MHz x 22.5 pF) = 22.222 mV. Supply 500 uA, 0.9 mW.
+# Ripple: a dip of 0.1 pC / 20 pF = 5 mV and a droop of 0.3 x 100 uA x 5 ns
+# / 20 pF = 7.5 mV, 12.5 mV in all. Supply 500 uA, 0.9 mW.
 
 STAGE = {"c_f": 2.5e-12, "cpar_f": 0.1e-12, "ron_n_ohm": 20.0, "ron_p_ohm": 20.0,
-         "reverse_c": 0.05e-12}
+         "reverse_c": 0.05e-12, "returned_c": 0.1e-12}
 CASE = {"vdd": 1.8, "clock_hz": 100e6, "cload_f": 20e-12, "supply_ohm": 0.0,
         "input_ohm": 400.0, "header_ohm": 250.0, "drive_loss_v": 0.0,
-        "drive_charge_c": 0.0, "phase_charge_c": 0.0,
+        "drive_charge_c": 0.0, "phase_charge_c": 0.0, "droop_fraction": 0.3,
         "stages": [dict(STAGE) for _ in range(4)]}
 
 
@@ -43,7 +44,7 @@ def test_hand_worked_case():
     assert result["nodes_v"][0] == pytest.approx(1.76, abs=1e-9)
     assert result["vout_v"] == pytest.approx(7.418462, abs=1e-5)
     assert result["vout_eq4_v"] == pytest.approx(6.682462, abs=1e-5)
-    assert result["ripple_v"] == pytest.approx(22.222e-3, rel=1e-4)
+    assert result["ripple_v"] == pytest.approx(12.5e-3, rel=1e-6)
     assert result["supply_w"] == pytest.approx(0.9e-3, rel=1e-9)
     assert result["efficiency_pct"] == pytest.approx(100 * 7.418462e-4 / 0.9e-3, rel=1e-5)
 
@@ -74,6 +75,21 @@ def test_reverse_charge_lowers_the_output():
     for stage in returned["stages"]:
         stage["reverse_c"] = 0.1e-12
     assert evaluate(returned)["vout_v"] == pytest.approx(7.418462 - 4 * 0.02, abs=1e-5)
+
+
+def test_ripple_follows_the_last_stage_and_the_load():
+    returned = copy.deepcopy(CASE)
+    returned["stages"][3]["returned_c"] = 0.2e-12
+    assert evaluate(returned)["ripple_v"] == pytest.approx(17.5e-3, rel=1e-6)
+    # only the last stage draws on the output
+    inner = copy.deepcopy(CASE)
+    inner["stages"][0]["returned_c"] = 0.2e-12
+    assert evaluate(inner)["ripple_v"] == pytest.approx(12.5e-3, rel=1e-6)
+    # the droop doubles with the load and halves with the clock
+    assert evaluate(load=200e-6)["ripple_v"] == pytest.approx(20e-3, rel=1e-6)
+    assert evaluate(clock=200e6)["ripple_v"] == pytest.approx(8.75e-3, rel=1e-6)
+    assert evaluate(dict(CASE, droop_fraction=0.6))["ripple_v"] == pytest.approx(20e-3, rel=1e-6)
+    assert evaluate(dict(CASE, cload_f=40e-12))["ripple_v"] == pytest.approx(6.25e-3, rel=1e-6)
 
 
 def test_drive_and_phase_charge_load_the_header_and_supply():
@@ -107,7 +123,7 @@ def test_slow_switches_lower_the_output():
 
 @pytest.mark.parametrize("key", ["vdd", "clock_hz", "cload_f", "input_ohm", "header_ohm",
                                  "supply_ohm", "drive_loss_v", "drive_charge_c",
-                                 "phase_charge_c", "stages"])
+                                 "phase_charge_c", "droop_fraction", "stages"])
 def test_missing_parameter_fails(key):
     broken = copy.deepcopy(CASE)
     del broken[key]
@@ -115,7 +131,8 @@ def test_missing_parameter_fails(key):
         evaluate(broken)
 
 
-@pytest.mark.parametrize("key", ["c_f", "cpar_f", "ron_n_ohm", "ron_p_ohm", "reverse_c"])
+@pytest.mark.parametrize("key", ["c_f", "cpar_f", "ron_n_ohm", "ron_p_ohm", "reverse_c",
+                                 "returned_c"])
 def test_missing_stage_parameter_fails(key):
     broken = copy.deepcopy(CASE)
     del broken["stages"][2][key]
@@ -128,6 +145,15 @@ def test_garbled_capacitance_fails(value):
     broken = copy.deepcopy(CASE)
     broken["stages"][0]["c_f"] = value
     with pytest.raises(pump_model.ModelError, match="c_f of stage 1"):
+        evaluate(broken)
+
+
+def test_negative_ripple_parameters_fail():
+    with pytest.raises(pump_model.ModelError, match="droop_fraction is negative"):
+        evaluate(dict(CASE, droop_fraction=-0.1))
+    broken = copy.deepcopy(CASE)
+    broken["stages"][3]["returned_c"] = -1e-15
+    with pytest.raises(pump_model.ModelError, match="returned_c of stage 4 is negative"):
         evaluate(broken)
 
 

@@ -8,7 +8,7 @@ from conftest import load_case
 
 DEFAULTS = {"REA1": 1.5, "REA2": 1.9, "REA3": 1.7, "REA4": 1.6,
             "STA1": 1.2, "STA2": 1.3, "STA3": 1.8, "STA4": 1.1,
-            "LEFT1": 0.1, "LEFT2": 0.2, "LEFT3": 0.3}
+            "LEFT1": 0.1, "LEFT2": 0.2, "LEFT3": 0.3, "FWD0": 0}
 
 
 def case(**values):
@@ -26,6 +26,22 @@ def test_known_figures(ngspice):
     assert figures["plate_pair_stop_v"] == pytest.approx(1.8, abs=0.005)
     assert figures["stack_left_v"] == pytest.approx(0.3, abs=0.005)
     assert figures["run_left_v"] == pytest.approx(0.0, abs=0.005)
+    assert figures["forward_step_v"] == pytest.approx(0.4732, abs=0.002)
+    assert figures["forward_step_stage"] == 4
+
+
+@pytest.mark.parametrize("forward, step, stage", [(0.8, 0.5996, 1), (0.5, 0.4732, 4)])
+def test_largest_forward_step_in_either_order(ngspice, forward, step, stage):
+    code, log, figures = ngspice(case(FWD0=forward))
+    assert code == 0, log
+    assert figures["forward_step_v"] == pytest.approx(step, abs=0.002)
+    assert figures["forward_step_stage"] == stage
+
+
+def test_missing_stage_node_fails(ngspice):
+    code, log, figures = ngspice(case().replace("vv0  v0  vb0", "vv0  v0_gone  vb0"))
+    assert "forward_step_v" not in figures
+    assert "measure failed: forward step" in log
 
 
 @pytest.mark.parametrize("values", [
