@@ -27,14 +27,25 @@ rramp7  ramp_pin ramp7 1k
 xsupply ramp0 ramp1 ramp2 ramp3 ramp4 ramp5 ramp6 ramp7 vdd vdrive 0 driver_supply
 
 * ---------------------------------------------------------------- stimulus ---
-* 100 MHz clock through 50 Ohm with 100 ps edges. The generator starts held
-* with phase2 high, and run rises 0.3 ns after the clock edge at 5 ns, as the
-* control register launches it, so the first edge comes from run. run falls
-* at 146 ns in the high half of the clock, and the generator holds phase1
-* high from there.
-vclock  clock_pin 0  pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* clock_edge is the 10 to 90 % time of each clock edge, as the datasheet
+* states it, so the linear source ramps over clock_edge / 0.8 and the default
+* of 80 ps is a 100 ps ramp. The high time shrinks with the ramp to keep the
+* 10 ns period and 50 % duty at the midpoints.
+.param clock_edge = 80p
+.param clock_ramp = {clock_edge / 0.8}
+.param clock_high = {5n - clock_ramp}
+
+* 100 MHz clock through 50 Ohm. The generator starts held with phase2 high,
+* and run rises 0.2 ns after the first clock ramp ends, as the control
+* register launches it, so the first edge comes from run. run falls 0.9 ns
+* after the ramp at 145 ns ends, in the high half of the clock, and the
+* generator holds phase1 high from there.
+.param run_rise = {5n + clock_ramp + 0.2n}
+.param run_fall = {145n + clock_ramp + 0.9n}
+
+vclock  clock_pin 0  pulse(0 {vdd} 5n {clock_ramp} {clock_ramp} {clock_high} 10n)
 rclock  clock_pin clock 50
-vrun    run_pin   0  pwl(0 0 5.3n 0 5.45n {vdd} 146n {vdd} 146.15n 0)
+vrun    run_pin   0  pwl(0 0 {run_rise} 0 {run_rise + 0.15n} {vdd} {run_fall} {vdd} {run_fall + 0.15n} 0)
 rrun    run_pin   run 2k
 
 xphase  clock run phase1 phase2 vdd 0 phase_generator
