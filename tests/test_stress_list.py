@@ -162,3 +162,45 @@ def test_unknown_class_fails(tmp_path, classes):
         generate_classes(tmp_path, (CASES / "stress_tiny.sp").read_text(), classes)
     assert stop.value.code != 0
     assert not (tmp_path / "stress.spice").exists()
+
+
+# --------------------------------------------------------------- late window ---
+
+def late_case():
+    # vc returns from -0.7 V to 0 V at 1.5 ns, so after 1.8 ns the largest
+    # 1.8 V pair is va against ground and vc, 1.2 V, not the early 1.9 V
+    text = (CASES / "stress_tiny.sp").read_text()
+    return text.replace("vc nc 0 pwl(0 0 1n -0.7 2n -0.7)", "vc nc 0 pwl(0 0 1n -0.7 1.4n -0.7 1.5n 0 2n 0)")
+
+
+def test_late_window_beside_the_whole_run(tmp_path, ngspice):
+    text = late_case()
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    whole, late = tmp_path / "whole.spice", tmp_path / "late.spice"
+    assert stress_list.main([str(deck), "-o", str(whole)]) == 0
+    assert stress_list.main([str(deck), "-o", str(late), "--from", "1.8e-9", "--name", "held"]) == 0
+    code, log, figures = ngspice(text.replace(".end\n", f"{MODELS}\n.include {whole}\n.include {late}\n.end\n"))
+    assert code == 0, log
+    assert figures["stress_1v8_v"] == pytest.approx(1.9, abs=0.01)
+    assert figures["held_1v8_v"] == pytest.approx(1.2, abs=0.01)
+    assert figures["held_10v5_v"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_window_past_the_end_fails(tmp_path, ngspice):
+    text = late_case()
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    late = tmp_path / "late.spice"
+    assert stress_list.main([str(deck), "-o", str(late), "--from", "5e-9", "--name", "held"]) == 0
+    code, log, figures = ngspice(run_deck(text, late))
+    assert "held_1v8_v" not in figures
+    assert figures["held_missing_pairs"] >= 1
+
+
+@pytest.mark.parametrize("arguments", [["--name", "Held-1"], ["--from", "-1e-9"]])
+def test_bad_window_arguments_fail(tmp_path, arguments):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(late_case())
+    with pytest.raises(SystemExit):
+        stress_list.main([str(deck), "-o", str(tmp_path / "late.spice")] + arguments)
