@@ -11,7 +11,7 @@ export PDK_ROOT
 export TMPDIR := /tmp
 export TERM   ?= xterm
 
-.PHONY: all control extracted stress bench test pytest signoff pending clean control-bench crossings steps datasheet-plots reenable
+.PHONY: all control extracted stress bench test pytest signoff pending clean control-bench crossings steps datasheet-plots reenable flip-flop-survey supply-loss
 
 all: control layout extracted stress
 
@@ -28,14 +28,14 @@ control: build/control/pump_control.spice
 # ------------------------------------------------------ extracted kit cells ---
 # The kit cells of the logic are simulated from their extracted layout, so
 # the stress pairs are read from the same netlists.
-build/extracted/cells.done: build/control/pump_control.spice signoff/pump.toml
+build/extracted/cells.done: build/control/pump_control.spice signoff/pump.toml benches/pump_cells.toml
 	rm -rf build/extracted
 	signoff extract signoff/pump.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u)
 	touch $@
 
 # The drawn core is simulated from its extraction, so the stress pairs are
 # read from the same netlist.
-build/extracted/pump_core.spice: build/gds/pump_core.gds build/extracted/cells.done signoff/pump.toml
+build/extracted/pump_core.spice: build/gds/pump_core.gds build/extracted/cells.done signoff/pump.toml benches/pump_cells.toml
 	signoff extract signoff/pump.toml pump_core
 
 extracted: build/extracted/cells.done build/extracted/pump_core.spice
@@ -53,9 +53,13 @@ include flow/flow.mk
 include model/model.mk
 
 # ------------------------------------------------------------------ bench ---
-# The main job: the whole pump at the typical corner, figures printed.
+# The main job: the whole pump at the typical corner, figures printed. Its
+# configuration holds no rows, so it ends with status 0 once the figures are
+# printed and fails when the simulation does; `make test` judges the rows.
 bench: all
-	signoff sim signoff/pump.toml pump --corner tt --samples 0
+	@echo "bench: whole pump at tt (logic, extracted core), 5 us from enable to idle;"
+	@echo "bench: one ngspice run of about 10 to 15 minutes, figures printed at its end"
+	signoff sim benches/main.toml pump --corner tt
 
 # ------------------------------------------------------------------ tests ---
 test: all pytest signoff pending
@@ -96,7 +100,7 @@ crossings:
 		--corners $(CROSSING_CORNERS) --netlist "extracted core" --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
 
 # Start-up and ripple plots of the datasheet, from the tt run of the last
-# `make test` (or `make bench`).
+# `make test` (PUMP_RUN=build/signoff/main/spec/pump/tt after `make bench`).
 PUMP_RUN ?= build/signoff/pump/spec/pump/tt
 
 datasheet-plots:
@@ -113,3 +117,33 @@ reenable: all
 steps: all build/stress/steps_stress.spice
 	signoff sim benches/records.toml steps --corner ff_hot --samples 0 | tee build/steps.log
 
+# The rail ramped to zero with the pump enabled, at tt and ff_cold. The held
+# pairs are those of the last 0.5 us, with the rail gone.
+build/stress/supply_loss_stress.spice: benches/supply_loss.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
+	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . \
+		--skip build/stress/supply_loss_held.spice -o $@
+
+build/stress/supply_loss_held.spice: benches/supply_loss.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
+	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . \
+		--skip build/stress/supply_loss_stress.spice --from 4.7e-6 --name held -o $@
+
+supply-loss: all build/stress/supply_loss_stress.spice build/stress/supply_loss_held.spice
+	signoff sim benches/records.toml supply_loss --corner tt,ff_cold --samples 0 -j 2 \
+		--out build/supply_loss | tee build/supply_loss.log
+
+# ------------------------------------------------------- flip-flop survey ---
+# Every kit flip-flop that can stand in for the logic's dfrtp_1, extracted and
+# clocked side by side at the pump's corners, outside CI.
+FLIP_FLOP_CORNERS := tt,ss_cold,ff_hot,ff_cold
+FLIP_FLOP_COMMAND := signoff sim benches/flip_flops.toml flip_flops --corner $(FLIP_FLOP_CORNERS) --samples 0 -j 2 --out build/flip_flops/run
+
+flip-flop-survey:
+	rm -rf build/flip_flops
+	signoff extract benches/flip_flops.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' benches/flip_flops.toml | sort -u) \
+		--out build/flip_flops/extract --to build/flip_flops/extracted
+	$(PYTHON) scripts/stress_list.py benches/flip_flops.sp build/flip_flops/extracted/*.spice --root . \
+		--classes 1v8 -o build/flip_flops/flip_flops_stress.spice
+	$(FLIP_FLOP_COMMAND) | tee build/flip_flops.log
+	mkdir -p doc/attempts
+	$(PYTHON) scripts/flip_flop_table.py build/flip_flops/run/spec/flip_flops --corners $(FLIP_FLOP_CORNERS) \
+		--command "$(FLIP_FLOP_COMMAND)" -o doc/attempts/stress_1v8_flip_flop_survey.rst

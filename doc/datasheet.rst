@@ -65,7 +65,7 @@ The pins of pump_top are listed in the following table.
      - ground and substrate
    * - clock
      - input
-     - 100 MHz, 50 % duty, CMOS levels, edges of at least 100 ps (10 to 90 %)
+     - 100 MHz, 50 % duty, CMOS levels, edges of 100 ps to 1 ns (10 to 90 %)
    * - reset_n
      - input
      - asynchronous, active low; the stack is discharged while it is low
@@ -109,23 +109,41 @@ The pump is specified under the conditions in the next table.
    * - Clock edge at the pin, 10 to 90 % (ps)
      - 100
      -
-     -
+     - 1000
    * - Load current (uA)
      - 0
      - 100
-     - 200
+     - 100
    * - Load capacitance on vout (pF)
      -
      - 20
      -
 
 The corners of the characterisation are tt (1.8 V, 27 C), ss_cold (ss
-devices, 1.7 V, -40 C, low MIM capacitance) and ff_hot (ff devices, 1.9 V,
-125 C, high MIM capacitance).
+devices, 1.7 V, -40 C, low MIM capacitance), ff_hot (ff devices, 1.9 V,
+125 C, high MIM capacitance) and ff_cold (ff devices, 1.9 V, -40 C, high
+MIM capacitance), where the header drops least and the plates swing
+widest.
+
+The load is rated to 100 uA, the largest load that the benches of CI run
+at every corner. A larger load adds about 0.16 V per 100 uA to the plate
+pair of the delivering stage, which the stress rows have not been run
+with.
 
 A clock edge faster than 100 ps overshoots the phase generator's input
 inverter: a design-review run of the generator alone gave 2.04 V across a
 1.8 V device at ff_hot with a 25 ps edge and 1.99 V with a 68 ps edge.
+
+A clock edge slower than 1 ns delays the phase2 request behind the phase1
+request at every falling clock edge, so the plate drives cross lower in the
+swing, towards the 5 % at which the stack can fall into a period-two state.
+With 1 ns edges the phases bench (schematic generator and drivers,
+extracted core) gave a lowest crossing of 0.218, 0.221, 0.273 and 0.156 of
+the swing at tt, ss_cold, ff_hot and ff_cold, against 0.181 at ff_cold with
+100 ps edges. At ff_cold the crossing falls to 0.095 with 2 ns edges, below
+the 0.1 that the rows hold. The benches drive the clock with a linear ramp
+of 100 ps from 0 to 100 %, which is 80 ps from 10 to 90 %, slightly faster
+than the minimum.
 
 4. Electrical characteristics
 =============================
@@ -348,9 +366,12 @@ last phases (one high, one low) and the pull-downs discharge v0, every stage
 node and vout with one time constant of about 300 ns, so the stages fall
 together. A rise of enable passes a two-flip-flop synchroniser, which
 releases the discharge as it passes, and run rises on the next rising clock
-edge. The header then turns on its first segment 7 cycles after run rises
-and one more every 8 cycles, so the plate swing ramps over 64 cycles while
-the output catches up, and ready rises after 200 cycles of run. Every
+edge. The header then turns on its first four segments 7, 15, 23 and 31
+cycles after run rises and the other four 47, 63, 79 and 95 cycles after,
+so the plate swing ramps over 96 cycles while the output catches up, and
+ready rises after 200 cycles of run. The last segments come more slowly,
+because at ff_cold a swing that outran the charging stack put 2.01 V
+across the stage-1 switches. Every
 register but the synchroniser is clocked through a clock gate that is closed
 while the pump is disabled and again once ready has risen. The gate opens
 again if run, ready or the count is upset, so the registers return to the
@@ -374,6 +395,18 @@ held-phase sequence (design review record, section 3).
   discharge at every corner (sequence bench).
 - An enable that falls within about 100 ps of a rise of run can leave a
   runt at the phases, which the drivers do not pass.
+- At power-down, enable or reset_n must fall at least 1.5 us (five
+  discharge time constants) before vdd leaves 1.7 V, so that the pull-downs
+  empty the stack while the rail still drives them. A run that ramped the
+  rail to zero over 1 us with enable high (design notes, section 1.9) left
+  no 1.8 V pair above 1.37 V, but the load drew the output below v3, which
+  forward-biases the stage-4 tub by up to 1.78 V, and v2 was left near
+  2.5 V with the pull-downs off.
+- At enable the input switch lifts v0 to the rail before the stack has
+  charged, so the stage-1 p-well to deep n-well junction is forward-biased
+  for a few hundred nanoseconds (1.59 V at tt on the pump bench). In
+  silicon it conducts and injects into the substrate at every enable
+  (section 10).
 
 8. Changes from the original process
 ====================================

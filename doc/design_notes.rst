@@ -114,6 +114,98 @@ at tt, 425 Ohm at ss_cold and 373 Ohm at ff_hot for small currents, not the
 100 uA on average from v0, so v0 sits 33 to 38 mV below vdd on the core
 bench, which uses the switch itself.
 
+1.7 Tub junction as a conducting diode
+--------------------------------------
+
+The p-well to deep n-well junction of each stage is carried in pump_tubs as
+a fixed 24 fF capacitor (section 1.1), which cannot show it conducting. It
+was tried as the kit's pw2dn diode of the drawn p-well (59.7 um2, 31.66 um)
+in series with a resistor standing for the p-well's spreading resistance,
+on the whole pump without its logic as the model bench runs it (extracted
+core, tt, start-up with one header segment every 8 cycles). With 100 Ohm
+the first 150 ns took 100 s against 3.4 s for 300 ns with the capacitor,
+and with 1 kOhm the steps fell further. With 1 mOhm the run stopped with a
+time step too small at the stage-4 diode at 178 ns (tt) and at 250 ns
+(ff_cold), and with 10 kOhm at 85 ns. Where it ran, the diode clamped the
+stage-1 forward step at 0.73 V (tt), against 1.59 V with the capacitor.
+The same diode in a plain test (1.8 V step through 380 Ohm, 5 pF on its
+anode and 1 pF on its cathode) ran, with 24,175 time points in 300 ns for
+100 Ohm. The capacitor stays, and the junction is instead held where it
+cannot conduct: the rows pump_forward_step and sequence_forward_step hold
+the largest v_k - v_k+1 of the whole pump and sequence benches to 0.3 V.
+
+1.8 Forward-biased tubs at enable
+---------------------------------
+
+At enable the discharge is released and the input switch lifts v0 to the
+rail two clock edges before run rises, while v1 is still discharged. The
+first header segment turns on 8 cycles after run, and the stage-1 pfet
+switches pass no charge until the swing exceeds their threshold, so v0 -
+v1 reached 1.59 V at 91 ns at tt on the logic-free pump and stayed above
+0.3 V for several hundred nanoseconds (1.58 V at ss_cold and 1.39 V at
+ff_hot in the logic-free runs of the model bench of the CI run of commit
+e2c5537). The charging current of the whole stack
+then passes stage 1, and its output stays below its input until the swing
+has grown past the droop that this current sets. Three changes were tried
+on the logic-free pump, each recorded in doc/attempts: v0 tied to vdrive,
+so that it rises with the swing (0.74 V at tt, 0.90 V at ss_cold), the
+input switch sourced from vdrive or turned on slowly (v0 and v1 pulled
+below ground, runs that did not finish), and v0 bootstrapped from v1 by an
+nfet follower (v0 at -0.66 V and v1 at -0.27 V, stopped at 306 ns). None
+held 0.3 V, so the input switch is unchanged and the two rows stand in
+signoff/pending with their best figures. The start-up figures of the
+benches therefore come from a circuit whose stage-1 junction would conduct
+at enable in silicon. A start-up that brings v0 up no faster than the
+stack behind it, for example by precharging v1 to v3 and vout from v0
+through switches that stand off the pumped stack, is left open.
+
+1.9 Supply lost while enabled
+-----------------------------
+
+The rail was ramped from its corner value to zero over 1 us with enable
+high and 100 uA still drawn from the output, on the whole pump with its
+logic (benches/supply_loss.sp, `make supply-loss`, extracted core). The
+clock, reset_n and enable come from the same rail and fall with it. The
+results at tt and ff_cold are listed below. The held pairs are those of
+the last 0.5 us, 1 to 1.5 us after the rail reached zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Largest 1.8 V pair in a hand-written block, whole run (V)
+     - 1.89 (phase generator)
+     - 1.98 (phase generator)
+   * - Largest 1.8 V pair in the pump core, whole run (V)
+     - 1.76
+     - 1.89
+   * - Largest 1.8 V pair, held (V)
+     - 1.27
+     - 1.37
+   * - Largest g5v0d10v5 pair, held (V)
+     - 2.68
+     - 2.86
+   * - v1, v2, v3 and vout, held (V)
+     - 1.50, 2.46, 1.43, 0.01
+     - 1.62, 2.69, 1.70, 0.02
+   * - Largest forward step of a tub, whole run (V)
+     - 1.59 (stage 1, at enable)
+     - 1.78 (stage 4, after the rail fell)
+
+No 1.8 V device is held above 2.0 V, because the pump keeps clocking as the
+rail falls, so v0 and the stage nodes fall together and no stage is left
+holding its full gain across its switches. What stays charged is the middle
+of the stack (v2 near 2.5 V), with the pull-downs off. The load draws the
+output down faster than the pump can follow, so v3 stands 1.7 V above vout
+and v2 up to 1.0 V above v3. In silicon those tub junctions conduct, so
+the stack is left partly charged, with substrate injection as the rail
+goes. No design change was made. The datasheet asks for enable or reset_n
+low at least 1.5 us (five discharge time constants) before vdd leaves
+1.7 V, so that the pull-downs empty the stack while the rail still drives
+them.
+
 2. Drive path
 =============
 
@@ -218,6 +310,33 @@ state was always valid. The window comes from an asynchronous stop and is
 not removed. A run rise from either held state, a clock stopped low or high
 before run falls, and power-up with run low (the latch resolved near 1.0 V of
 vdd with phase2 high) all started cleanly.
+
+2.8 Slow clock edges
+--------------------
+
+A slow clock edge reaches the two requests of the latch at different
+times. The set_a request follows the clock through the input inverter,
+while the set_b NAND takes the clock itself and switches lower on a falling
+edge. At each falling clock edge phase1 therefore falls well before the
+set_b request releases phase2, and the dead time grows with the edge. On
+the phases bench at ff_cold with 2.4 ns edges (10 to 90 %), set_a fell
+236 ps after the clock's midpoint and set_b rose only at 415 ps. Phase2
+then rose 80 ps after phase1 fell, against 45 ps at the rising edge, and
+the drives crossed at 0.075 of the swing. The phases bench takes the edge
+as the parameter clock_edge. With the schematic generator and drivers and
+the extracted core, the lowest crossing at ff_cold was 0.181, 0.156, 0.120
+and 0.095 with 80 ps, 1, 1.6 and 2 ns edges. It stayed at 0.19 or above at
+ss_cold and ff_hot up to 2 ns, and fell to 0.164 at tt at 2 ns. The
+highest crossing (0.19 to 0.30), the overlap (none) and the driver stress
+(1.95 V at most) did not change. The generator's largest pair rose from
+1.978 to 2.001 V at ff_cold between 80 ps and 2.4 ns. Over 20 mismatch
+draws at 1 ns the lowest crossing was 0.164 at tt and 0.120 at ff_cold,
+and at 1.6 ns it fell to 0.073 at ff_cold. The maximum edge is therefore
+set at 1 ns and held by the rows that end in _slow_edge. An inverter pair
+that squares the clock ahead of the generator (0.42/0.84 um, schematic,
+not adopted) held the lowest crossing at 0.17 or above at 2.4 ns. It
+raised the largest pair at 100 ps edges to 1.987 V at ff_cold, and larger
+sizes exceeded 2.0 V.
 
 3. Control logic
 ================
@@ -341,6 +460,28 @@ the final logic, the driver supply's largest pair rose by 4 to 19 mV against
 the previous landing's run (1.97 V at ff_hot in the sequence bench, against
 1.95 V), and every other block pair stayed within 5 mV.
 
+3.10 Header ramp for the fast-cold corner
+-----------------------------------------
+
+With the corner ff_cold (ff, 1.9 V, -40 C, high MIM and poly) the header
+drops least, and a whole-pump run with the ramp of section 3.9 (extracted
+core, ``signoff sim``) put 2.013 V between the stage-1 plates, against
+1.81 V in steady pumping. The logic-free pump reproduced it (2.0127 V at
+726 ns, 11 ns after the last segment turned on, with the output at 6.03 V
+and still charging). The peaks in the intervals of segments 4 to 7 were
+1.82, 1.92, 1.99 and 2.01 V, so the swing outran the charging stack. On
+the same deck one segment every 12 cycles gave 1.933 V and every 16 cycles
+1.887 V, but a uniform 16-cycle ramp put the last segment at 127 cycles of
+run and left the output 0.2 % short of its final value until 2.65 us at
+ss_cold, after ready. The ramp now turns on segments 0 to 3 at counts 8,
+16, 24 and 32 and segments 4 to 7 at 48, 64, 80 and 96. On the logic-free
+pump this gave a largest stage-1 pair of 1.929 V at ff_cold, 1.864 V at
+ff_hot, 1.787 V at tt and 1.667 V at ss_cold, with the output at 90 % of
+its final value 906, 876, 996 and 1262 ns after the discharge release and
+within 0.2 % of it from 1.87, 1.88, 2.05 and 2.37 us. The logic has 53
+cells against 51. The change of the sequence was reviewed by one reader
+(design review record, section 4).
+
 4. Benches
 ==========
 
@@ -453,6 +594,47 @@ the step passed over clock edges, and the output read 5.66 V with 1.8 V of
 ripple against 8.28 V and 16.8 mV. The benches keep the pulse source, whose
 breakpoints place a time point on every edge.
 
+4.10 Loaded window and settling
+-------------------------------
+
+The loaded window of the pump bench ran from 2.0 to 2.4 us, and at ss_cold
+the output was still rising by 24 mV across it in the CI run of commit
+e2c5537, so its level, its ripple and the 90 % point of the start-up were
+read from an output that had not settled. The logic-free pump was run once
+for 4 us at each corner with the ramp of section 3.10 (extracted core,
+decks of the model bench with the ramp moved, outside CI), and the output
+stood within 0.2 % of its final value from 2.05 us (tt), 2.37 us (ss_cold),
+1.88 us (ff_hot) and 1.87 us (ff_cold) after the discharge release, which
+comes about 20 ns after enable. The loaded window now runs from 2.5 to
+2.9 us, the sink steps to zero at 2.9 us and the disable comes at 3.8 us,
+so each whole-pump run is 0.5 us longer. The row pump_settled now holds the
+drift across the window to 10 mV, which an output 0.2 % short at ss_cold
+(14 mV) approaching with the stack's 200 ns time constant would exceed.
+
+4.11 Ripple per clock period
+----------------------------
+
+The pump bench took the ripple as the maximum minus the minimum over the
+whole loaded window, so the drift of the output entered it: in the CI run
+of commit e2c5537 it printed 19.4, 38.3 and 16.6 mV at tt, ss_cold and
+ff_hot, where the per-period peak-to-peak of the waveforms was 12.6, 11.2
+and 13.6 mV. The ripple is now the largest peak-to-peak within any one
+clock period of the loaded window, and the whole-window figure is printed
+beside it as ripple_window_mv.
+
+4.12 The main job ends in an error
+----------------------------------
+
+`make bench`, run as a new user would in a clean clone with an empty HOME,
+ran for 6 min 55 s without a word, printed its figures and ended in
+"make: *** Error 1", because ``signoff sim`` exits with status 1 while a
+row it prints stands missed, and the pump bench's rows include the pending
+stress_1v8. The main job now simulates the pump bench through
+benches/main.toml, which holds the same blocks and cells
+(benches/pump_cells.toml, shared with signoff/pump.toml) and no rows, so it
+ends with status 0 once the figures are printed and fails only when the
+simulation does. It says what it runs and about how long it takes.
+
 5. Layout
 =========
 
@@ -524,3 +706,22 @@ figure. Run now rises at 60 ns, after vdrive has settled.
 
 The ps2dn diodes print "IKR too small" warnings, which the bench's failure
 pattern first matched. It now matches "timestep too small" only.
+
+6.4 Ripple of the model
+-----------------------
+
+The model's ripple, I_load/(2f(C_load + C)), gave 21.6 mV at tt against
+12.6 mV per period on the transistors. The output waveform of the
+logic-free pump at tt shows a dip of about 9 mV at each plate transition
+and about 3.4 mV of droop between transitions. The reverse charge per edge
+of the block run (4.0 fC in stage 4) is the net loss and accounts for
+0.2 mV only. The dip comes from charge that the stage-4 output switches
+draw back from the output at the crossing and then return, and the droop is
+short of I_load T/(2 C_load) (25 mV) because the stage keeps delivering for
+most of the half period. The drive run of the model bench now also gives,
+for each stage, the returned charge (the most that its two output switches
+have drawn from the stage output at any time in a half period, 104 fC in
+stage 4 at tt) and, for the last stage, the share of a half period's load
+charge that the output capacitor carries alone (0.30 at tt). The model's
+ripple is their sum over 20 pF. The model bench takes the transistor
+ripple per clock period as well, and prints the signed error.

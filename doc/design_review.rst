@@ -298,3 +298,121 @@ cycles while every segment stays on, which is the intended recovery and is
 stated in the datasheet. The reader found no fault in the normal sequence,
 in the header turning on one cycle earlier after run, in a disable and
 re-enable after any edge, or in clock stops and resets.
+
+4. Review of the header ramp for ff_cold
+========================================
+
+The lock gained the corner ff_cold, where the stage-1 plates reached
+2.013 V as the last header segments turned on (design notes, section
+3.10). A first change turned on one segment every 16 cycles instead of 8.
+It was reviewed by one reader who had only the specification and the
+change (its description, the designer's logic-free runs, the RTL and its
+testbench). The reader ran the Icarus testbench with a behavioural and
+with the kit's functional clock gate, and a unit-delay run of a netlist of
+its own synthesis, and worked the budgets by hand. The findings are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - D1
+     - With the last segment at 127 cycles of run, the output is not
+       within 0.2 % of its final value when ready rises after 200 cycles
+       at any corner (2.11 to 2.65 us against 2.01 us after the discharge
+       release), and the pump no longer settles within the 200 cycles
+       that the specification describes.
+     - moderate
+     - The ramp is front-loaded: segments 0 to 3 at counts 8, 16, 24 and
+       32, segments 4 to 7 at 48, 64, 80 and 96. The output is within
+       0.2 % from 1.87 to 2.37 us after the discharge release (logic-free
+       pump), so it is settled when ready rises at every corner but
+       ss_cold, where it is about 0.4 % short. ready stays a timer, as the
+       datasheet states.
+     - The logic-free runs of design notes, section 3.10, and the
+       pump bench's pump_settled row at every corner (its loaded window
+       starts at 2.5 us).
+   * - D2
+     - The first segment comes 16 cycles after run instead of 8, which
+       lengthens the time in which v0 stands at the rail over a discharged
+       v1 without reducing any stress.
+     - minor
+     - The front-loaded decode keeps the first segment at count 8.
+     - The control testbench checks every segment's edge, and the pump
+       bench prints forward_step_v.
+
+The reader found no fault in the decode itself, in the testbench's model
+of it, in a disable, re-enable, clock stop or reset during the ramp, or in
+the stress and start-up budgets, and noted that the decode's carries can
+dip a segment input for a gate delay at other counts than before. The
+front-loaded decode was checked by the same Icarus testbench, and the
+whole-pump runs of CI hold the stress rows at ff_cold with it.
+
+5. Review of the built pump
+===========================
+
+One reader read the circuits, benches, reports and waveforms of the CI
+run of commit e2c5537 as a designer reviewing a finished block. The cases
+and what was done for each are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - B1
+     - At enable the input switch lifts v0 to the rail while v1 is
+       discharged, so v0 - v1 reaches 1.59 V at tt and the stage-1 p-well
+       to deep n-well junction, carried as a fixed capacitor, would
+       conduct.
+     - serious
+     - Not fixed. The junction as the kit's diode stalled ngspice once
+       forward-biased (design notes, section 1.7). Three start-up changes
+       were tried and recorded in doc/attempts (forward_step_*.rst): v0
+       on vdrive (0.74 V at tt), the input switch on vdrive or turned on
+       slowly, and v0 bootstrapped from v1. None held 0.3 V (design
+       notes, section 1.8).
+     - The rows pump_forward_step and sequence_forward_step (at most
+       0.3 V at every corner), pending with their best figures.
+   * - B2
+     - Supply lost while enabled. The pull-downs are driven from the
+       vdd-powered logic, so no bench showed what the stack holds.
+     - serious
+     - No design change. The run held no 1.8 V pair above 1.37 V once the
+       rail was gone, because the pump keeps clocking as the rail falls.
+       The load draws the output below v3, so the stage-4 tub is
+       forward-biased by up to 1.78 V. The datasheet asks for enable or
+       reset_n low 1.5 us before vdd leaves 1.7 V.
+     - `make supply-loss` (benches/supply_loss.sp) at tt and ff_cold,
+       recorded in design notes, section 1.9.
+   * - B3
+     - The datasheet rated 200 uA with no run behind it.
+     - moderate
+     - The rated load is now 100 uA, which every CI bench runs.
+     - The pump bench at every corner.
+   * - B4
+     - The fast corner was hot only. At ff, 1.9 V, -40 C the header drops
+       least, and the stage-1 plates reached 2.013 V in the pump and the
+       sequence benches.
+     - serious
+     - The corner ff_cold is in the lock, and the header ramp is
+       front-loaded and slower at its end (section 4 above).
+     - Every stress row at ff_cold in CI.
+   * - B5
+     - Slower clock edges are allowed but never run. The dead time grows
+       with the clock's edge and lowers the plate crossing.
+     - moderate
+     - The datasheet allows clock edges of 100 ps to 1 ns (10 to 90 %).
+       At ff_cold the lowest crossing falls to 0.156 at 1 ns and 0.095
+       at 2 ns (design notes, section 2.8).
+     - The phases bench at 1 ns at every corner and in 20 draws, rows
+       ending in _slow_edge.

@@ -14,13 +14,15 @@ from pathlib import Path
 import numpy as np
 
 import pump_model
-from waveforms import MeasureError, edge_figures, mean, peak_to_peak, plate_swing, read_raw, vector
+from waveforms import (MeasureError, edge_figures, mean, period_peak_to_peak, plate_swing,
+                       read_raw, running_integral, vector)
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE_NODES = ["v0", "v1", "v2", "v3", "vout"]
 CORE_PORTS = STAGE_NODES + ["drive1", "drive2", "vss"]
 STACKED = (3, 4)
 RAMPS = [f"ramp{index}" for index in range(8)]
+RAMP_COUNTS = (8, 16, 24, 32, 48, 64, 80, 96)
 CLOAD = 20e-12
 SUPPLY_OHM = 0.5
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -457,10 +459,23 @@ write model_drive.raw
                                 t_from, t_stop) for stage in range(1, 5)]
         if header_current <= 0 or vdrive >= vdd_node:
             raise BenchError("model_drive: header carries no current")
+
+        # The swing within one period of the last stage's output charge about
+        # its mean, less the returned charge, is what the output capacitor
+        # carries alone. It is kept as a share of a half period's charge.
+        delivered = -(currents[4][("p", "a")] + currents[4][("p", "b")])
+        output_current = mean(time, delivered, t_from, t_stop)
+        if output_current <= 0:
+            raise BenchError("model_drive: the last stage delivers no charge")
+        charge = running_integral(time, delivered) - output_current * (time - time[0])
+        ripple_charge = period_peak_to_peak(time, charge, period, t_from, t_stop)
+        droop_charge = ripple_charge - edges["returned"][4]
         return {
             "swing_v": edges["swing"],
             "crossing": edges["crossing"],
             "reverse_c": [edges["reverse"][stage] for stage in range(1, 5)],
+            "returned_c": [edges["returned"][stage] for stage in range(1, 5)],
+            "droop_fraction": droop_charge / (output_current * period / 2),
             "header_ohm": (vdd_node - vdrive) / header_current,
             "drive_loss_v": vdrive - edges["swing"],
             "drive_charge_c": (header_current - sum(stage_currents)) * period,
@@ -479,12 +494,12 @@ write model_drive.raw
         t_clock = 25e-9
         t_discharge = t_clock + 5 * period + 0.3e-9
         t_run = t_clock + 6 * period + 0.3e-9
-        t_stop = t_run + 230 * period
+        t_stop = t_run + 300 * period
         t_from = t_stop - 40 * period
         edge = 150e-12
         ramps = []
         for index in range(8):
-            rise = t_run + (8 * (index + 1) - 1) * period
+            rise = t_run + (RAMP_COUNTS[index] - 1) * period
             ramps.append(f"vramp{index} ramp{index}_pin 0 pwl(0 0 {rise:.6g} 0 {rise + edge:.6g} {self.vdd})")
             ramps.append(f"rramp{index} ramp{index}_pin ramp{index} {LOGIC_OHM}")
         deck = self.head("model pump: whole pump without logic into 20 pF and the load") + f"""
@@ -522,7 +537,7 @@ write model_pump.raw
         output = mean(time, vout * vector(plot, "i(vload)"), t_from, t_stop)
         figures = {
             "vout_v": mean(time, vout, t_from, t_stop),
-            "ripple_mv": 1000 * peak_to_peak(time, vout, t_from, t_stop),
+            "ripple_mv": 1000 * period_peak_to_peak(time, vout, period, t_from, t_stop),
             "vout_drift_mv": 1000 * abs(mean(time, vout, t_stop - fifth, t_stop)
                                         - mean(time, vout, t_from, t_from + fifth)),
             "supply_mw": 1000 * supply,
@@ -563,9 +578,12 @@ def characterise(bench, log):
     for attempt in range(1, PASSES + 1):
         parameters["stages"] = bench.plates(levels, swing)
         drive = bench.drive(levels, swing)
-        for stage, reverse in zip(parameters["stages"], drive["reverse_c"]):
+        for stage, reverse, returned in zip(parameters["stages"], drive["reverse_c"],
+                                            drive["returned_c"]):
             stage["reverse_c"] = reverse
-        for key in ("header_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c"):
+            stage["returned_c"] = returned
+        for key in ("header_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c",
+                    "droop_fraction"):
             parameters[key] = drive[key]
         parameters["crossing"] = drive["crossing"]
         result = pump_model.evaluate(parameters, bench.load, bench.vdd, bench.clock)
@@ -608,8 +626,13 @@ def main():
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
+    if transistors["ripple_mv"] <= 0:
+        print("model bench failed: the pump run shows no ripple", file=sys.stderr)
+        return 1
     error_pct = 100 * (model["vout_v"] - transistors["vout_v"]) / transistors["vout_v"]
     eq4_pct = 100 * (model["vout_eq4_v"] - transistors["vout_v"]) / transistors["vout_v"]
+    ripple_mv = transistors["ripple_mv"]
+    ripple_pct = 100 * (1000 * model["ripple_v"] - ripple_mv) / ripple_mv
     figures = {
         "vout_error_pct": abs(error_pct),
         "vout_model_v": model["vout_v"],
@@ -624,6 +647,8 @@ def main():
         "swing_pump_v": transistors["swing_v"],
         "ripple_model_mv": 1000 * model["ripple_v"],
         "ripple_mv": transistors["ripple_mv"],
+        "ripple_error_pct": ripple_pct,
+        "droop_fraction": parameters["droop_fraction"],
         "vout_drift_mv": transistors["vout_drift_mv"],
         "supply_mw": transistors["supply_mw"],
         "supply_model_mw": 1000 * model["supply_w"],
@@ -634,6 +659,7 @@ def main():
         figures[f"c{stage}_pf"] = 1e12 * values["c_f"]
         figures[f"cpar{stage}_ff"] = 1e15 * values["cpar_f"]
         figures[f"reverse{stage}_pc"] = 1e12 * values["reverse_c"]
+        figures[f"returned{stage}_pc"] = 1e12 * values["returned_c"]
     for node, model_level, level in zip(STAGE_NODES, model["nodes_v"], transistors["nodes_v"]):
         figures[f"{node}_model_v"] = model_level
         figures[f"{node}_v"] = level

@@ -61,14 +61,21 @@ module pump_control (
     if (!clear_n) count <= 8'd0;
     else          count <= count + 8'd1;
 
-  // Header ramp, one segment every 8 cycles from 7 cycles of run on,
-  // decoded from the count. Each segment input only rises while the count
-  // climbs. At a carry it can dip for about a gate delay (0.33 V at tt as
-  // the count passes 64), which the segment's gate inverter does not pass
-  // on. Registers here would cost eight flip-flops, a third of the logic's
-  // transistors and of every whole-pump run.
+  // Header ramp decoded from the count: segments 0 to 3 at counts 8, 16, 24
+  // and 32, segments 4 to 7 at 48, 64, 80 and 96. With one segment every 8
+  // counts the swing outran the charging stack at ff_cold, and the stage-1
+  // plates reached 2.01 V as the last segments turned on. Each segment input
+  // only rises while the count climbs. At a carry it can dip for about a gate
+  // delay (0.33 V at tt as the count passed 64 in the 8-count decode), which
+  // the segment's gate inverter does not pass on. Registers here would cost
+  // eight flip-flops, a third of the logic's transistors and of every
+  // whole-pump run.
   for (genvar segment = 0; segment < 8; segment++) begin : header_ramp
-    assign ramp[segment] = count[7:3] > 5'(segment);
+    if (segment < 4) begin : early
+      assign ramp[segment] = count[7:3] > 5'(segment);
+    end else begin : late
+      assign ramp[segment] = count[7:4] > 4'(segment - 2);
+    end
   end
 
   // ready after 200 cycles of run; ready shuts the clock gate, so it holds

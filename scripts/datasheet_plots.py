@@ -22,9 +22,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from waveforms import MeasureError, read_raw  # noqa: E402
 
-LOADED_FROM = 2.0e-6
-LOADED_TO = 2.4e-6
-RIPPLE_FROM = 2.3e-6
+LOADED_FROM = 2.5e-6
+LOADED_TO = 2.9e-6
+RIPPLE_FROM = 2.8e-6
 
 
 def output(path):

@@ -45,13 +45,19 @@ module pump_control_tb;
   // Reference model and checks
   // ------------------------------------------------------------------------
 
+  // count at which header segment k turns on: 8, 16, 24, 32, then 48 to 96
+  function automatic int ramp_count(input int k);
+    return (k < 4) ? StepCycles * (k + 1) : 2 * StepCycles * (k - 1);
+  endfunction
+
   function automatic logic [10:0] expected_outputs(input int edges);
     int       run_cycles;
     int       segments;
     logic [7:0] thermometer;
     run_cycles = edges - RunEdge;
-    segments   = (run_cycles < 0) ? 0 : (run_cycles + 1) / StepCycles;
-    if (segments > 8) segments = 8;
+    segments   = 0;
+    for (int k = 0; k < 8; k++)
+      if (run_cycles + 1 >= ramp_count(k)) segments = k + 1;
     thermometer = 8'((9'd1 << segments) - 9'd1);
     return {edges >= RunEdge, edges < DischargeEdge, thermometer,
             run_cycles >= ReadyCycles};
@@ -174,7 +180,7 @@ module pump_control_tb;
     record_edge("discharge low", discharge_fall, DischargeEdge);
     record_edge("run high", rise_run, RunEdge);
     foreach (rise_ramp[k])
-      record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + StepCycles * (k + 1) - 1);
+      record_edge($sformatf("ramp[%0d] high", k), rise_ramp[k], RunEdge + ramp_count(k) - 1);
     record_edge("ready high", rise_ready, RunEdge + ReadyCycles);
     record_edge("last gated", RunEdge + gated_edges - 1, RunEdge + ReadyCycles);
 

@@ -12,7 +12,7 @@ def test_every_logic_cell_is_extracted():
     netlist = (ROOT / "build/control/pump_control.spice").read_text()
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", netlist))
     assert used, "the generated netlist holds no kit cell"
-    config = tomllib.loads((ROOT / "signoff/pump.toml").read_text())
+    config = tomllib.loads((ROOT / "benches/pump_cells.toml").read_text())
     extracted = {cell["name"] for cell in config.get("cell", [])
                  if cell.get("parasitics") == "c"}
     assert sorted(used - extracted) == []

@@ -26,14 +26,14 @@ def plot(folder, raw):
 
 
 def test_plots_written(tmp_path):
-    result = plot(tmp_path, raw_file(tmp_path, "2.5u"))
+    result = plot(tmp_path, raw_file(tmp_path, "3u"))
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "startup.png").stat().st_size > 1000
     assert (tmp_path / "ripple.png").stat().st_size > 1000
 
 
 def test_run_short_of_the_window_fails(tmp_path):
-    result = plot(tmp_path, raw_file(tmp_path, "1.5u"))
+    result = plot(tmp_path, raw_file(tmp_path, "2.6u"))
     assert result.returncode != 0
     assert "before the loaded window" in result.stderr
 

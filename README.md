@@ -63,7 +63,7 @@ CI time was measured in a clean clone of commit 6a5f4cc, on this machine with 8 
 
 The sign-off command `signoff` is a tool that the project needs, next to ngspice, Yosys, Icarus Verilog, OpenROAD with its stock flow scripts, GNU make and Python 3 with pytest, NumPy and Matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures:
+Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures. The simulation is one ngspice run of about 10 to 15 minutes, which prints nothing until it ends. The job ends with status 0 once the figures are printed, whether or not they meet the rows (it runs benches/main.toml, which holds no rows), and fails when a build step or the simulation fails:
 
     make bench
 
@@ -71,7 +71,7 @@ The tests run pytest on the measurement code, then `signoff run` whole on each c
 
     make test
 
-Records outside CI are make targets. `make crossings` runs the block benches at the crossings of the ranges and writes doc/crossings.rst. `make steps` runs the whole pump at ff_hot through a supply dip and a load step (benches/records.toml), and `make reenable` re-enables the core during its discharge at four delays. `make model-sweep` sweeps the model against load, supply and clock with transistor points and writes doc/model_sweep.rst and its plots. `make datasheet-plots` draws the start-up and ripple plots from the tt pump run of the last `make test`, and `make layout-png` draws doc/pump_core_layout.png from the GDS. `make control-flow` takes the logic through the OpenROAD flow alone. The pump, sequence, steps and model benches probe the core by the extracted net names, so they run only with the drawn core.
+Records outside CI are make targets. `make crossings` runs the block benches at the crossings of the ranges and writes doc/crossings.rst. `make steps` runs the whole pump at ff_hot through a supply dip and a load step (benches/records.toml), `make supply-loss` ramps the rail to zero with the pump enabled at tt and ff_cold, and `make reenable` re-enables the core during its discharge at four delays. `make flip-flop-survey` puts every kit flip-flop that could replace the logic's dfrtp_1 on one bench at the four corners and writes doc/attempts/stress_1v8_flip_flop_survey.rst. `make model-sweep` sweeps the model against load, supply and clock with transistor points and writes doc/model_sweep.rst and its plots. `make datasheet-plots` draws the start-up and ripple plots from the tt pump run of the last `make test`, and `make layout-png` draws doc/pump_core_layout.png from the GDS. `make control-flow` takes the logic through the OpenROAD flow alone. The pump, sequence, steps and model benches probe the core by the extracted net names, so they run only with the drawn core.
 
 ## 4 Repository
 
@@ -85,7 +85,7 @@ The repository is laid out as follows.
 | layout/ | pump_core.tcl, the Magic script of the drawn core, and its make rules |
 | model/ | the stage-gain model, its command bench and its sweep |
 | scripts/ | the gate-level SPICE writer, the stress-pair lister, the crossing table, the flow figures and the datasheet and layout pictures |
-| benches/ | the pump, sequence, core, shutdown, phases, supply, steps and re-enable benches with their measurement blocks, and the configurations of the records outside CI |
+| benches/ | the pump, sequence, core, shutdown, phases, supply, steps, supply-loss, re-enable and flip-flop benches with their measurement blocks, the blocks and cells shared by the whole-pump configurations (pump_cells.toml), the main job's configuration (main.toml) and those of the records outside CI |
 | signoff/ | pump.toml, pump_core.toml, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, with their cases |
-| doc/ | the datasheet, design notes, the design review record, the crossing table, the model sweep and the plots |
+| doc/ | the datasheet, design notes, the design review record, the records of attempts at rows left open (doc/attempts), the crossing table, the model sweep and the plots |
