@@ -465,17 +465,22 @@ write model_drive.raw
         # carries alone. It is kept as a share of a half period's charge.
         delivered = -(currents[4][("p", "a")] + currents[4][("p", "b")])
         output_current = mean(time, delivered, t_from, t_stop)
-        if output_current <= 0:
-            raise BenchError("model_drive: the last stage delivers no charge")
-        charge = running_integral(time, delivered) - output_current * (time - time[0])
-        ripple_charge = period_peak_to_peak(time, charge, period, t_from, t_stop)
-        droop_charge = ripple_charge - edges["returned"][4]
+
+        # With no load, or a held stack at which the last stage delivers
+        # nothing, the share has no meaning and the droop term no weight, so
+        # the classic share of 1 is taken and the passes log says so.
+        droop_fraction = None
+        if output_current > 0:
+            charge = running_integral(time, delivered) - output_current * (time - time[0])
+            ripple_charge = period_peak_to_peak(time, charge, period, t_from, t_stop)
+            droop_charge = ripple_charge - edges["returned"][4]
+            droop_fraction = droop_charge / (output_current * period / 2)
         return {
             "swing_v": edges["swing"],
             "crossing": edges["crossing"],
             "reverse_c": [edges["reverse"][stage] for stage in range(1, 5)],
             "returned_c": [edges["returned"][stage] for stage in range(1, 5)],
-            "droop_fraction": droop_charge / (output_current * period / 2),
+            "droop_fraction": droop_fraction,
             "header_ohm": (vdd_node - vdrive) / header_current,
             "drive_loss_v": vdrive - edges["swing"],
             "drive_charge_c": (header_current - sum(stage_currents)) * period,
@@ -582,9 +587,13 @@ def characterise(bench, log):
                                             drive["returned_c"]):
             stage["reverse_c"] = reverse
             stage["returned_c"] = returned
-        for key in ("header_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c",
-                    "droop_fraction"):
+        for key in ("header_ohm", "drive_loss_v", "drive_charge_c", "phase_charge_c"):
             parameters[key] = drive[key]
+        parameters["droop_fraction"] = drive["droop_fraction"]
+        if drive["droop_fraction"] is None:
+            parameters["droop_fraction"] = 1.0
+            log.write(f"pass {attempt}: the last stage delivers no charge in the drive run, "
+                      f"droop fraction taken as 1\n")
         parameters["crossing"] = drive["crossing"]
         result = pump_model.evaluate(parameters, bench.load, bench.vdd, bench.clock)
         log.write(f"pass {attempt}: levels {' '.join(f'{v:.4f}' for v in levels)} V, "
