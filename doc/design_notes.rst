@@ -179,8 +179,8 @@ the last 0.5 us, 1 to 1.5 us after the rail reached zero.
      - 1.89 (phase generator)
      - 1.98 (phase generator)
    * - Largest 1.8 V pair in the pump core, whole run (V)
-     - 1.76
-     - 1.89
+     - 1.79
+     - 1.93
    * - Largest 1.8 V pair, held (V)
      - 1.27
      - 1.37
