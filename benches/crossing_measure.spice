@@ -55,7 +55,10 @@ end
 
 * ------------------------------------------------------------- crossings ---
 * At most one crossing per 0.1 ns of window, so that a drive that chatters
-* around the other ends the loop as a failure.
+* around the other ends the loop as a failure. Each search starts 1 ns past
+* the last crossing, because meas interpolates across the time step that
+* holds td and, with the whole pump's coarse steps, found the same crossing
+* again and ended the loop after a few crossings.
 let crossing_gap = v(xtop.drive1) - v(xtop.drive2)
 let crossing_highest = -1
 let crossing_lowest = 2
@@ -69,7 +72,12 @@ end
 while crossing_more > 0
   let crossing_time = -1
   meas tran crossing_time when crossing_gap=0 cross=1 td=$&crossing_after
+  if crossing_time < 0
+    let crossing_more = 0
+  else
   if crossing_time <= crossing_after
+    echo "measure failed: a drive crossing was found again"
+    let crossing_missing = crossing_missing + 1
     let crossing_more = 0
   else
     if crossing_time > crossing_to
@@ -85,8 +93,9 @@ while crossing_more > 0
         let crossing_lowest = crossing_fraction
       end
       let crossing_count = crossing_count + 1
-      let crossing_after = crossing_time + 1e-12
+      let crossing_after = crossing_time + 1e-9
     end
+  end
   end
   if crossing_count > crossing_limit
     echo "measure failed: more crossings than the window can hold"

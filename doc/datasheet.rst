@@ -148,121 +148,149 @@ than the minimum.
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 0317acf
+The figures below come from the clean-clone CI run of commit 05355b4
 (`make test`), with the pump core simulated from its extracted layout
 (capacitance only) beside its tub junctions, the logic from the kit cells'
 extracted layout, and the other blocks from their schematics. The model
 column is the model bench of the same run at the same corner, against a run
 of the whole pump without its logic. The pump bench feeds the clock through
-50 Ohm with 100 ps edges and the supply through 0.5 Ohm, and loads the
-output with 20 pF and 100 uA.
+50 Ohm with 100 ps edges and the supply through 0.5 Ohm, loads the output
+with 20 pF and 100 uA, and reads the loaded figures from 2.5 to 2.9 us,
+where the output stands within 0.2 % of its final value.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 22
+   :widths: 30 9 9 9 9 20 14
 
    * - Parameter
      - tt
      - ss_cold
      - ff_hot
-     - Model (tt, ss_cold, ff_hot)
+     - ff_cold
+     - Model (tt, ss_cold, ff_hot, ff_cold)
      - Limit
    * - Output at 100 uA (V)
-     - 7.76
-     - 7.18
+     - 7.77
+     - 7.19
      - 8.28
-     - 7.74, 7.16, 8.27
+     - 8.40
+     - 7.74, 7.16, 8.27, 8.37
      - at least 5.5; 6.0 at tt
    * - Output at 100 uA and 1.7 V supply (V)
-     - 7.26
-     - 7.18
+     - 7.27
+     - 7.19
      - 7.31
+     -
      -
      - at least 5.5
    * - Model against transistors (%)
      -
      -
      -
-     - 0.21, 0.24, 0.04
+     -
+     - 0.26, 0.46, 0.06, 0.37
      - at most 5
    * - Output of Eq. 4 read literally, error (%)
      -
      -
      -
-     - 10.0, 13.1, 7.9
+     -
+     - 10.0, 13.3, 7.9, 8.0
      -
    * - Start-up, enable to 90 % (ns)
-     - 956
-     - 1201
-     - 841
+     - 1011
+     - 1276
+     - 891
+     - 921
      -
      - at most 2000
    * - Output drift across the loaded window (mV)
-     - 5.5
-     - 22.0
-     - 2.4
+     - 0.6
+     - 3.1
+     - 0.2
+     - 0.3
      -
-     - at most 35
-   * - Ripple, 100 uA into 20 pF (mV)
-     - 19.4
-     - 38.3
-     - 16.6
-     - 21.6, 21.9, 21.3
+     - at most 10
+   * - Ripple per clock period, 100 uA into 20 pF (mV)
+     - 12.5
+     - 10.7
+     - 13.6
+     - 13.8
+     - 12.6, 10.8, 13.6, 13.9
      - at most 60
+   * - Model ripple against the run without logic (%)
+     -
+     -
+     -
+     -
+     - +1.2, -1.2, +0.0, +0.9
+     -
    * - Supply power at 100 uA (mW)
-     - 2.24
-     - 1.96
-     - 2.73
-     - 2.21, 1.91, 2.71
+     - 2.22
+     - 1.93
+     - 2.71
+     - 2.41
+     - 2.21, 1.91, 2.72, 2.42
      - at most 4 at tt
    * - Efficiency at 100 uA (%)
-     - 34.7
-     - 36.7
-     - 30.3
-     - 35.0, 37.4, 30.5
+     - 35.0
+     - 37.3
+     - 30.5
+     - 34.8
+     - 35.0, 37.4, 30.5, 34.6
      - at least 30 at tt (40 stretch)
    * - Output with no load (V)
      - 8.45
      - 7.96
      - 8.89
+     - 9.00
      -
      -
    * - Disable to 10 % of the no-load output (ns)
-     - 705
+     - 706
      - 564
      - 895
+     - 813
      -
      -
    * - Supply current disabled, clock running (uA)
-     - 6.34
-     - 5.90
+     - 6.33
+     - 5.89
      - 13.17
+     - 6.82
      -
      - at most 5 at tt, not met
    * - Plate swing over vdd (%)
      -
      -
      -
-     - 95.4, 94.6, 95.5
+     -
+     - 95.4, 94.6, 95.5, 96.3
      - at least 90
    * - Plate-drive crossing, highest and lowest (fraction of the swing)
      - 0.32, 0.16
-     - 0.27, 0.17
-     - 0.39, 0.21
+     - 0.27, 0.16
+     - 0.36, 0.21
+     - 0.26, 0.14
      -
      - below 0.5, above 0.1 (phases bench)
 
+The plate-drive crossings come from a run of the pump bench at the four
+corners after the CI run, with its crossing measurement mended (design
+notes, section 4.13); every other figure of that run equals the CI run's.
 The model's supply power and efficiency are those of the run without the
-logic, so they leave out the logic's share. The ripple of the model counts
-only the load's charge packet, and it misses at ss_cold (21.9 mV against
-38.5 mV on the run without logic).
+logic, so they leave out the logic's share. The ripple is the largest
+peak-to-peak within one clock period. The model's ripple is the dip at each
+plate crossing, from the charge that the stage-4 switches draw back from
+the output and return, plus the droop that the 20 pF load carries alone
+between crossings, both taken from the drive run of the model bench. It is
+within 1.2 % of the run without logic at every corner. The ripple over the
+whole 400 ns window, which takes in the output's own drift, was 13.3, 14.7,
+13.9 and 14.2 mV.
 
-The schematic core was last simulated in the whole pump in the CI run of
-the previous landing, with the earlier phase generator and control logic:
-7.74, 7.16 and 8.25 V at 100 uA, start-up of 982, 1236 and 867 ns and ripple
-of 14.5, 16.4 and 15.5 mV (tt, ss_cold, ff_hot). On the core bench, which
-drives the plates from bench sources, the schematic core gave 7.50, 7.07 and
-7.85 V. No whole-pump run of the present design used the schematic core.
+The drawn core alone (core bench, bench drives, extracted) gave 7.45, 7.03,
+7.80 and 7.93 V at 100 uA (tt, ss_cold, ff_hot, ff_cold), and 7.45 V in
+each of ten mismatch draws at tt, in the same CI run.
 
 5. Curves
 =========
@@ -282,7 +310,7 @@ point and its error).
 
 The start-up and ripple plots are drawn by scripts/datasheet_plots.py
 (`make datasheet-plots`) from the output that the pump bench wrote in
-the clean-clone CI run of commit 0317acf, at tt with the extracted core.
+the clean-clone CI run of commit 05355b4, at tt with the extracted core.
 
 .. figure:: pump_startup.png
 
@@ -305,57 +333,72 @@ through the whole pump bench (enable, the loaded window, the sink stepped to
 zero and the disable from the no-load output) and through the sequence bench
 (a re-enable 200 ns into a discharge, then a clock stopped low with enable
 high and a disable). The largest pairs in the clean-clone CI run of commit
-0317acf are listed below, the larger of the two benches at each corner.
+05355b4 are listed below, the larger of the two benches at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 36 12 12 12 12 16
 
    * - Devices
      - tt
      - ss_cold
      - ff_hot
+     - ff_cold
      - Limit
    * - 1.8 V, pump core (V)
-     - 1.87
+     - 1.79
      - 1.67
-     - 1.95
+     - 1.86
+     - 1.93
      - 2.0
    * - 1.8 V, phase generator (V)
      - 1.89
      - 1.83
      - 1.97
+     - 1.98
      - 2.0
    * - 1.8 V, plate drivers (V)
      - 1.83
      - 1.73
-     - 1.92
+     - 1.93
+     - 1.93
      - 2.0
    * - 1.8 V, driver supply (V)
      - 1.87
      - 1.78
+     - 1.96
      - 1.97
      - 2.0
    * - 1.8 V, kit cells of the logic (V)
      - 2.20
      - 2.21
      - 2.17
+     - 2.27
      - 2.0, not met
    * - g5v0d10v5 (V)
      - 8.59
      - 8.06
      - 9.01
+     - 9.20
      - 10.5
    * - MIM dielectric (V)
      - 3.48
      - 3.29
      - 3.67
+     - 3.70
      - 5, the kit's model range
+   * - Forward step of a stage tub, stage input above output (V)
+     - 1.59
+     - 1.58
+     - 1.39
+     - 1.71
+     - 0.3, not met
 
-After the stopped-clock disable the highest stage node was 0.10, 0.06 and
-0.13 V 1.1 us later (tt, ss_cold, ff_hot). The inner nodes of the kit's
-dfrtp_1 flip-flops rise past the rail at their own clock edges, so the logic
-holds the stress row open (section 10).
+After the stopped-clock disable the highest stage node was 0.10, 0.05, 0.13
+and 0.13 V 1.1 us later (tt, ss_cold, ff_hot, ff_cold). The inner nodes of
+the kit's dfrtp_1 flip-flops rise past the rail at their own clock edges, so
+the logic holds the stress row open (section 10). The largest forward step
+of the tubs comes at enable, in stage 1, in both benches (section 7).
 
 7. Sequencing
 =============
@@ -404,7 +447,8 @@ held-phase sequence (design review record, section 3).
   2.5 V with the pull-downs off.
 - At enable the input switch lifts v0 to the rail before the stack has
   charged, so the stage-1 p-well to deep n-well junction is forward-biased
-  for a few hundred nanoseconds (1.59 V at tt on the pump bench). In
+  for a few hundred nanoseconds (1.59 V at tt and 1.71 V at ff_cold on the pump
+  bench). In
   silicon it conducts and injects into the substrate at every enable
   (section 10).
 
@@ -425,10 +469,11 @@ below.
   and there is no body effect.
 - Junctions standing at the output. The deep n-well of stage k stands at
   v_k, so the stage-4 tub holds the whole output to the substrate. The
-  no-load output at 1.9 V was 8.89 V at ff_hot in the CI run named in
-  section 4, well under the 16.95 V breakdown of the kit's substrate to deep
-  n-well junction model. The p-well to deep n-well junction of each stage
-  holds only one stage gain.
+  no-load output at 1.9 V was 9.00 V at ff_cold and 8.89 V at ff_hot in the
+  CI run named in section 4, well under the 16.95 V breakdown of the kit's
+  substrate to deep n-well junction model. The p-well to deep n-well
+  junction of each stage holds one stage gain in reverse while the pump
+  runs, but it is forward-biased at enable (section 7).
 - Capacitors. The pump capacitors are cap_mim_m3_1 in place of stacked
   poly-metal capacitors, with the top plate on the stage node and the metal3
   bottom plate on the driver, so the bottom-plate parasitic loads the driver
@@ -449,7 +494,7 @@ transistors, and simulated in every whole-pump run from the kit cells'
 extracted layout. It is also taken through the stock OpenROAD flow
 (`make control-flow`) at the slow and fast corners with 5 % derates.
 
-The logic's figures in the clean-clone CI run of commit 0317acf are listed
+The logic's figures in the clean-clone CI run of commit 05355b4 are listed
 below.
 
 .. list-table::
@@ -469,10 +514,10 @@ below.
      - 0
      - 0
    * - Worst setup slack, slow and fast (ns)
-     - 3.90
+     - 3.92
      - at least 0
    * - Worst hold slack, slow and fast (ns)
-     - 0.148
+     - 0.138
      - at least 0
 
 The flow's own synthesis sizes and buffers the logic differently from the
@@ -481,7 +526,7 @@ netlist that the pump benches simulate (design notes, section 3.8).
 10. Open items
 ==============
 
-Two rows stand open in signoff/pending, each after three recorded
+Four rows stand open in signoff/pending, each after three or more recorded
 attempts.
 
 .. list-table::
@@ -491,11 +536,20 @@ attempts.
    * - Row
      - Reason
    * - stress_1v8
-     - The kit cells of the control logic reach 2.20 V (tt), 2.21 V
-       (ss_cold) and 2.17 V (ff_hot) between inner nodes of their dfrtp_1
-       flip-flops. Every hand-written block holds 2.0 V by its own rows.
+     - The kit cells of the control logic reach 2.20 V (tt), 2.21 V (ss_cold), 2.17 V (ff_hot) and 2.27 V
+       (ff_cold) between inner
+       nodes of their dfrtp_1 flip-flops. No flip-flop of sky130_fd_sc_hd
+       that could replace it holds 2.0 V at every corner on a bench of its
+       own (doc/attempts/stress_1v8_flip_flop_survey.rst), so the row is
+       out of reach with this library. Every hand-written block holds
+       2.0 V by its own rows.
    * - shutdown_current
-     - 6.34 uA at tt with the clock running and enable low. The two
+     - 6.33 uA at tt with the clock running and enable low. The two
        free-running synchroniser flip-flops and the clock gate set the floor.
+   * - pump_forward_step, sequence_forward_step
+     - At enable v0 reaches the rail before the stack has charged, and the
+       stage-1 p-well to deep n-well junction stands 1.39 to 1.71 V forward
+       (pump and sequence benches). Three start-up changes were tried
+       (doc/attempts/forward_step_*.rst) and none held 0.3 V.
 
-The efficiency stretch row (40 %) is not met, at 34.7 % at tt.
+The efficiency stretch row (40 %) is not met, at 35.0 % at tt.

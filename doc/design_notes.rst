@@ -620,7 +620,10 @@ of commit e2c5537 it printed 19.4, 38.3 and 16.6 mV at tt, ss_cold and
 ff_hot, where the per-period peak-to-peak of the waveforms was 12.6, 11.2
 and 13.6 mV. The ripple is now the largest peak-to-peak within any one
 clock period of the loaded window, and the whole-window figure is printed
-beside it as ripple_window_mv.
+beside it as ripple_window_mv. In the clean-clone CI run of commit 05355b4,
+with the later window of section 4.10, the ripple per period was 12.5, 10.7,
+13.6 and 13.8 mV at tt, ss_cold, ff_hot and ff_cold, and over the whole
+window 13.3, 14.7, 13.9 and 14.2 mV.
 
 4.12 The main job ends in an error
 ----------------------------------
@@ -634,6 +637,21 @@ benches/main.toml, which holds the same blocks and cells
 (benches/pump_cells.toml, shared with signoff/pump.toml) and no rows, so it
 ends with status 0 once the figures are printed and fails only when the
 simulation does. It says what it runs and about how long it takes.
+
+4.13 Drive crossing found again
+-------------------------------
+
+With the loaded window moved to 2.5 to 2.9 us, the crossing measurement of
+the pump bench in the clean-clone CI run of commit 05355b4 read 5 crossings
+at tt and 13 at ss_cold instead of 80, and failed at ff_cold. Each search
+for the next crossing started 1 ps after the last one, and meas, which
+interpolates across the time step that holds td, returned the same crossing
+again, which ended the loop as if no crossing were left. Each search now
+starts 1 ns past the last crossing, and a crossing found again is a failure.
+A ``signoff sim`` run of the pump bench at the four corners with the mended
+measurement read 80 crossings at each, with highest and lowest crossings of
+0.32 and 0.16 (tt), 0.27 and 0.16 (ss_cold), 0.36 and 0.21 (ff_hot) and 0.26
+and 0.14 (ff_cold) of the swing, and every other figure as in the CI run.
 
 5. Layout
 =========

@@ -30,34 +30,37 @@ When run falls the phase generator holds its last phases, one high and one low, 
 
 ## 2 Results
 
-The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.0 to 2.4 us and prints its drift across that window, steps the sink to zero at 2.4 us, and disables at 3.3 us from the no-load output. Every terminal pair of every device in the simulated netlist is measured through the whole run. The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
+The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.5 to 2.9 us, where it stands within 0.2 % of its final value at every corner, steps the sink to zero at 2.9 us, and disables at 3.8 us from the no-load output. The ripple is the largest peak-to-peak within one clock period of the loaded window. Every terminal pair of every device in the simulated netlist is measured through the whole run, and so is the largest forward step of a stage's tub (stage input above stage output). The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
 
-The table below gives the figures of the clean-clone CI run of commit 0317acf (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic) and the schematic core in the clean-clone CI run of commit 5a05bc0, whose phase generator and logic were the earlier ones. No whole-pump run of the present design used the schematic core.
+The table below gives the figures of the clean-clone CI run of commit 05355b4 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic).
 
-| Figure | tt extracted | ss_cold extracted | ff_hot extracted | Model (tt, ss_cold, ff_hot) | Schematic, commit 5a05bc0 (tt, ss_cold, ff_hot) | Limit |
+| Figure | tt | ss_cold | ff_hot | ff_cold | Model (tt, ss_cold, ff_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|---|
-| Output at 100 uA (V) | 7.76 | 7.18 | 8.28 | 7.74, 7.16, 8.27 | 7.74, 7.16, 8.25 | at least 5.5; 6.0 at tt |
-| Output at 100 uA, 1.7 V supply (V) | 7.26 | 7.18 | 7.31 |  | 7.24, 7.16, 7.28 | at least 5.5 |
-| Model against transistors (%) |  |  |  | 0.21, 0.24, 0.04 |  | at most 5 |
-| Output drift across the loaded window (mV) | 5.5 | 22.0 | 2.4 |  |  | at most 35 (own row) |
-| Start-up to 90 % (ns) | 956 | 1201 | 841 |  | 982, 1236, 867 | at most 2000 |
-| Ripple, 100 uA into 20 pF (mV) | 19.4 | 38.3 | 16.6 | 21.6, 21.9, 21.3 | 14.5, 16.4, 15.5 | at most 60 |
-| Supply power at 100 uA (mW) | 2.24 | 1.96 | 2.73 |  | 2.25, 1.96, 2.76 | at most 4 at tt |
-| Efficiency at 100 uA (%) | 34.7 | 36.7 | 30.3 |  | 34.4, 36.5, 29.9 | at least 30 at tt (40 stretch) |
-| Largest 1.8 V device pair (V) | 2.20 | 2.19 | 2.17 |  | 2.22, 2.21, 2.16 | at most 2.0, not met |
-| of which in the pump core, with the sequence bench (V) | 1.87 | 1.67 | 1.95 |  |  | at most 2.0 (own rows) |
-| of which in the phase generator (V) | 1.89 | 1.83 | 1.97 |  |  | at most 2.0 (own rows) |
-| of which in the plate drivers (V) | 1.83 | 1.73 | 1.92 |  |  | at most 2.0 (own rows) |
-| of which in the driver supply (V) | 1.87 | 1.78 | 1.97 |  |  | at most 2.0 (own rows) |
-| Largest g5v0d10v5 pair (V) | 8.59 | 8.06 | 9.01 |  | 8.59, 8.06, 9.01 | at most 10.5 |
-| Output with no load (V) | 8.45 | 7.96 | 8.89 |  | 8.44, 7.95, 8.89 |  |
-| Supply current disabled, clock running (uA) | 6.34 | 5.90 | 13.17 |  | 49, 46, 60 | at most 5 at tt (own row), not met |
-| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.16 | 0.27, 0.17 | 0.39, 0.21 |  |  |  |
-| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.06 | 0.13 |  |  | -0.3 to 0.5 (own row) |
+| Output at 100 uA (V) | 7.77 | 7.19 | 8.28 | 8.40 | 7.74, 7.16, 8.27, 8.37 | at least 5.5; 6.0 at tt |
+| Output at 100 uA, 1.7 V supply (V) | 7.27 | 7.19 | 7.31 |  |  | at least 5.5 |
+| Model against transistors (%) |  |  |  |  | 0.26, 0.46, 0.06, 0.37 | at most 5 |
+| Output drift across the loaded window (mV) | 0.6 | 3.1 | 0.2 | 0.3 |  | at most 10 (own row) |
+| Start-up to 90 % (ns) | 1011 | 1276 | 891 | 921 |  | at most 2000 |
+| Ripple per clock period, 100 uA into 20 pF (mV) | 12.5 | 10.7 | 13.6 | 13.8 | 12.6, 10.8, 13.6, 13.9 | at most 60 |
+| Ripple over the whole loaded window (mV) | 13.3 | 14.7 | 13.9 | 14.2 |  |  |
+| Model ripple against the run without logic (%) |  |  |  |  | +1.2, -1.2, +0.0, +0.9 |  |
+| Supply power at 100 uA (mW) | 2.22 | 1.93 | 2.71 | 2.41 | 2.21, 1.91, 2.72, 2.42 | at most 4 at tt |
+| Efficiency at 100 uA (%) | 35.0 | 37.3 | 30.5 | 34.8 | 35.0, 37.4, 30.5, 34.6 | at least 30 at tt (40 stretch) |
+| Largest 1.8 V device pair, pump and sequence benches (V) | 2.20 | 2.21 | 2.17 | 2.27 |  | at most 2.0, not met (kit flip-flops) |
+| of which in the pump core (V) | 1.79 | 1.67 | 1.86 | 1.93 |  | at most 2.0 (own rows) |
+| of which in the phase generator (V) | 1.89 | 1.83 | 1.97 | 1.98 |  | at most 2.0 (own rows) |
+| of which in the plate drivers (V) | 1.83 | 1.73 | 1.93 | 1.93 |  | at most 2.0 (own rows) |
+| of which in the driver supply (V) | 1.87 | 1.78 | 1.96 | 1.97 |  | at most 2.0 (own rows) |
+| Largest g5v0d10v5 pair (V) | 8.59 | 8.06 | 9.01 | 9.20 |  | at most 10.5 |
+| Largest forward step of a stage tub, at enable (V) | 1.59 | 1.58 | 1.39 | 1.71 |  | at most 0.3 (own rows), not met |
+| Output with no load (V) | 8.45 | 7.96 | 8.89 | 9.00 |  |  |
+| Supply current disabled, clock running (uA) | 6.33 | 5.89 | 13.17 | 6.82 |  | at most 5 at tt (own row), not met |
+| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.05 | 0.13 | 0.13 |  | -0.3 to 0.5 (own row) |
+| Plate-drive crossing in the pump, highest and lowest (of the swing), see below | 0.32, 0.16 | 0.27, 0.16 | 0.36, 0.21 | 0.26, 0.14 |  | below 0.5, above 0.1 (phases bench) |
 
-The kit cells of the logic hold the 1.8 V stress row open, and the disabled current stays above its own row, both in signoff/pending with their reasons. The phase generator now holds its phases when run falls, which took the stage-4 pair at the stopped-clock disable of the sequence bench from 2.14 V to 1.95 V at ff_hot. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws (lowest crossing 0.17, highest 0.27 over the draws). The core bench carries the locked row core_output in signoff/pump_core.toml on the extracted core. The core, phases and shutdown benches were also run once at the six crossings of the ranges on the extracted core (doc/crossings.rst, `make crossings`): every block works there, the plate drives cross at 0.17 to 0.29 of the swing with no overlap, and the largest 1.8 V pair of the phase generator is 1.98 V (ff, 1.9 V, -40 C, low MIM capacitance).
+The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. All four stand in signoff/pending with their reasons. The plate-drive crossings in the pump come from a `signoff sim` run of the pump bench at the four corners after the CI run, with the crossing measurement mended (design notes, section 4.13); in the CI run it stopped after a few crossings, and at ff_cold it failed. Every other figure of that run equals the CI run's. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws, with 100 ps and with 1 ns clock edges (lowest crossing 0.156 at ff_cold with 1 ns edges, 0.164 over the draws at tt). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
 
-CI time was measured in a clean clone of commit 6a5f4cc, on this machine with 8 cores: 14 min 37 s of wall time and 84.2 CPU minutes in all (4,999 s of user and 55 s of system time), of which the 174 ngspice runs took 80.7 core-minutes (4,843 s, read from /proc every 0.25 s while CI ran, so slightly low), against an aim of under 100. The eight whole-pump runs took about 63 of them. The same runs vary with the load on the machine: the clean-clone run of commit 0317acf, whose synthesised logic and decks are the same and whose figures are the same to the printed digits, took 18 min 26 s, 104.3 CPU minutes and 100.2 core-minutes of ngspice. The previous landing took 21 min 8 s and 126 CPU minutes in all. The clock gate now shuts once ready has risen, the logic lost a flip-flop, two buffers and its saturation logic (about 540 transistors against 620), and the whole-pump decks cap the internal step at 2 ns instead of at the print step, which took 15 to 29 % off each whole-pump run against the previous landing in the 0317acf run (design notes, sections 3.9 and 4.9). The block decks moved to the KLU solver with the same figures. On a 2-core machine the same work would take about 45 to 55 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit 05355b4 with an empty HOME, on this machine with 8 cores: 17 min 16 s of wall time and 105.1 CPU minutes in all (6,245 s of user and 61 s of system time). The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 55 to 65 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
