@@ -148,7 +148,7 @@ than the minimum.
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 05355b4
+The figures below come from the clean-clone CI run of commit 38011d6
 (`make test`), with the pump core simulated from its extracted layout
 (capacitance only) beside its tub junctions, the logic from the kit cells'
 extracted layout, and the other blocks from their schematics. The model
@@ -275,9 +275,6 @@ where the output stands within 0.2 % of its final value.
      -
      - below 0.5, above 0.1 (phases bench)
 
-The plate-drive crossings come from a run of the pump bench at the four
-corners after the CI run, with its crossing measurement mended (design
-notes, section 4.13); every other figure of that run equals the CI run's.
 The model's supply power and efficiency are those of the run without the
 logic, so they leave out the logic's share. The ripple is the largest
 peak-to-peak within one clock period. The model's ripple is the dip at each
@@ -333,7 +330,7 @@ through the whole pump bench (enable, the loaded window, the sink stepped to
 zero and the disable from the no-load output) and through the sequence bench
 (a re-enable 200 ns into a discharge, then a clock stopped low with enable
 high and a disable). The largest pairs in the clean-clone CI run of commit
-05355b4 are listed below, the larger of the two benches at each corner.
+38011d6 are listed below, the larger of the two benches at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +491,7 @@ transistors, and simulated in every whole-pump run from the kit cells'
 extracted layout. It is also taken through the stock OpenROAD flow
 (`make control-flow`) at the slow and fast corners with 5 % derates.
 
-The logic's figures in the clean-clone CI run of commit 05355b4 are listed
+The logic's figures in the clean-clone CI run of commit 38011d6 are listed
 below.
 
 .. list-table::

@@ -652,6 +652,7 @@ A ``signoff sim`` run of the pump bench at the four corners with the mended
 measurement read 80 crossings at each, with highest and lowest crossings of
 0.32 and 0.16 (tt), 0.27 and 0.16 (ss_cold), 0.36 and 0.21 (ff_hot) and 0.26
 and 0.14 (ff_cold) of the swing, and every other figure as in the CI run.
+The clean-clone CI run of commit 38011d6 read the same.
 
 5. Layout
 =========

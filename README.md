@@ -32,7 +32,7 @@ When run falls the phase generator holds its last phases, one high and one low, 
 
 The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.5 to 2.9 us, where it stands within 0.2 % of its final value at every corner, steps the sink to zero at 2.9 us, and disables at 3.8 us from the no-load output. The ripple is the largest peak-to-peak within one clock period of the loaded window. Every terminal pair of every device in the simulated netlist is measured through the whole run, and so is the largest forward step of a stage's tub (stage input above stage output). The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
 
-The table below gives the figures of the clean-clone CI run of commit 05355b4 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic).
+The table below gives the figures of the clean-clone CI run of commit 38011d6 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic). The clean-clone CI run of commit 05355b4, whose decks differ only in the crossing measurement, gave the same figures to the printed digits.
 
 | Figure | tt | ss_cold | ff_hot | ff_cold | Model (tt, ss_cold, ff_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|---|
@@ -56,11 +56,11 @@ The table below gives the figures of the clean-clone CI run of commit 05355b4 (e
 | Output with no load (V) | 8.45 | 7.96 | 8.89 | 9.00 |  |  |
 | Supply current disabled, clock running (uA) | 6.33 | 5.89 | 13.17 | 6.82 |  | at most 5 at tt (own row), not met |
 | Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.05 | 0.13 | 0.13 |  | -0.3 to 0.5 (own row) |
-| Plate-drive crossing in the pump, highest and lowest (of the swing), see below | 0.32, 0.16 | 0.27, 0.16 | 0.36, 0.21 | 0.26, 0.14 |  | below 0.5, above 0.1 (phases bench) |
+| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.16 | 0.27, 0.16 | 0.36, 0.21 | 0.26, 0.14 |  | below 0.5, above 0.1 (phases bench) |
 
-The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. All four stand in signoff/pending with their reasons. The plate-drive crossings in the pump come from a `signoff sim` run of the pump bench at the four corners after the CI run, with the crossing measurement mended (design notes, section 4.13); in the CI run it stopped after a few crossings, and at ff_cold it failed. Every other figure of that run equals the CI run's. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws, with 100 ps and with 1 ns clock edges (lowest crossing 0.156 at ff_cold with 1 ns edges, 0.164 over the draws at tt). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
+The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. All four stand in signoff/pending with their reasons. In the run of commit 05355b4 the crossing measurement stopped after a few crossings, and failed at ff_cold; it is mended (design notes, section 4.13). The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws, with 100 ps and with 1 ns clock edges (lowest crossing 0.156 at ff_cold with 1 ns edges, 0.164 over the draws at tt). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
 
-CI time was measured in a clean clone of commit 05355b4 with an empty HOME, on this machine with 8 cores: 17 min 16 s of wall time and 105.1 CPU minutes in all (6,245 s of user and 61 s of system time). The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 55 to 65 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit 38011d6 with an empty HOME, on this machine with 8 cores: 17 min 16 s of wall time and 101.8 CPU minutes in all (6,047 s of user and 58 s of system time). The clean-clone run of commit 05355b4 took 17 min 16 s and 105.1 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 55 to 65 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
