@@ -57,7 +57,7 @@ include model/model.mk
 # configuration holds no rows, so it ends with status 0 once the figures are
 # printed and fails when the simulation does; `make test` judges the rows.
 bench: all
-	@echo "bench: whole pump at tt (logic, extracted core), 5 us from enable to idle;"
+	@echo "bench: whole pump at tt (logic, extracted core), 4.8 us from enable to idle;"
 	@echo "bench: one ngspice run of about 10 to 15 minutes, figures printed at its end"
 	signoff sim benches/main.toml pump --corner tt
 
@@ -129,7 +129,7 @@ build/stress/supply_loss_held.spice: benches/supply_loss.sp spice/*.spice build/
 
 supply-loss: all build/stress/supply_loss_stress.spice build/stress/supply_loss_held.spice
 	signoff sim benches/records.toml supply_loss --corner tt,ff_cold --samples 0 -j 2 \
-		--out build/supply_loss | tee build/supply_loss.log
+		--out build/supply_loss > build/supply_loss.log 2>&1; status=$$?; cat build/supply_loss.log; exit $$status
 
 # ------------------------------------------------------- flip-flop survey ---
 # Every kit flip-flop that can stand in for the logic's dfrtp_1, extracted and
@@ -143,7 +143,7 @@ flip-flop-survey:
 		--out build/flip_flops/extract --to build/flip_flops/extracted
 	$(PYTHON) scripts/stress_list.py benches/flip_flops.sp build/flip_flops/extracted/*.spice --root . \
 		--classes 1v8 -o build/flip_flops/flip_flops_stress.spice
-	$(FLIP_FLOP_COMMAND) | tee build/flip_flops.log
+	$(FLIP_FLOP_COMMAND) > build/flip_flops.log 2>&1; status=$$?; cat build/flip_flops.log; exit $$status
 	mkdir -p doc/attempts
 	$(PYTHON) scripts/flip_flop_table.py build/flip_flops/run/spec/flip_flops --corners $(FLIP_FLOP_CORNERS) \
 		--command "$(FLIP_FLOP_COMMAND)" -o doc/attempts/stress_1v8_flip_flop_survey.rst
