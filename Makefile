@@ -100,7 +100,7 @@ crossings:
 		--corners $(CROSSING_CORNERS) --netlist "extracted core" --command "$(CROSSING_COMMAND)" -o doc/crossings.rst
 
 # Start-up and ripple plots of the datasheet, from the tt run of the last
-# `make test` (PUMP_RUN=build/signoff/main/spec/pump/tt after `make bench`).
+# `make test` (PUMP_RUN=build/signoff/main.sim.pump/spec/pump/tt after `make bench`).
 PUMP_RUN ?= build/signoff/pump/spec/pump/tt
 
 datasheet-plots:
