@@ -33,9 +33,25 @@ deck), when it was stopped. None of the three runs with a ramped gate
 finished within 300 s, for the same reason: v0 floats before the switch
 turns on and is pulled below ground by the first swings.
 
+A third run of the same family held v0 at ground through an
+nfet_g5v0d10v5 (W = 40 um, L = 0.5 um, gate from a source) from the
+discharge release to 400 ns, with the header ramp of the present logic, and
+then ramped the input switch's gate from vdd to ground over 300 ns. While
+the hold was on, v0 stayed within 15 mV of ground and every stage output
+stood above its input (v1 0.21 V, v2 0.47 V, v3 0.81 V and vout 1.31 V at
+400 ns, tt). Once the hold released, v0 floated until the thick-oxide
+switch began to conduct, fell to -0.64 V, and then rose to the rail within
+about 100 ns while v1 stood at 0.25 V, a step of 1.44 V (1.50 V at ff_cold,
+1.60 V at ss_cold).
+
 4. Outcome
 ==========
 
 Holding v0 back leaves the stage-1 refill without a supply, and v0 and v1
-go below ground instead of lagging. The change was not kept, and no
-figure of the forward step over a whole start-up was obtained.
+go below ground instead of lagging. A hold at ground keeps the tubs
+reversed while the swing builds, but the hand-over to the input switch
+must then raise v0 at a controlled rate with no floating interval. With
+about 35 pF of stack and load behind stage 1 and 2fC = 0.6 mS, each 1 mV/ns
+of v0 costs about 58 mV of stage-1 droop, so a ramp of the order of
+300 ns would be needed, and the re-enable onto a charged stack must not
+meet the hold. None of the changes was kept.
