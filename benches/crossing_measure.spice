@@ -75,27 +75,27 @@ while crossing_more > 0
   if crossing_time < 0
     let crossing_more = 0
   else
-  if crossing_time <= crossing_after
-    echo "measure failed: a drive crossing was found again"
-    let crossing_missing = crossing_missing + 1
-    let crossing_more = 0
-  else
-    if crossing_time > crossing_to
+    if crossing_time <= crossing_after
+      echo "measure failed: a drive crossing was found again"
+      let crossing_missing = crossing_missing + 1
       let crossing_more = 0
     else
-      let crossing_level = -1
-      meas tran crossing_level find v(xtop.drive1) at=$&crossing_time
-      let crossing_fraction = (crossing_level - crossing_bottom) / crossing_swing
-      if crossing_fraction > crossing_highest
-        let crossing_highest = crossing_fraction
+      if crossing_time > crossing_to
+        let crossing_more = 0
+      else
+        let crossing_level = -1
+        meas tran crossing_level find v(xtop.drive1) at=$&crossing_time
+        let crossing_fraction = (crossing_level - crossing_bottom) / crossing_swing
+        if crossing_fraction > crossing_highest
+          let crossing_highest = crossing_fraction
+        end
+        if crossing_fraction < crossing_lowest
+          let crossing_lowest = crossing_fraction
+        end
+        let crossing_count = crossing_count + 1
+        let crossing_after = crossing_time + 1e-9
       end
-      if crossing_fraction < crossing_lowest
-        let crossing_lowest = crossing_fraction
-      end
-      let crossing_count = crossing_count + 1
-      let crossing_after = crossing_time + 1e-9
     end
-  end
   end
   if crossing_count > crossing_limit
     echo "measure failed: more crossings than the window can hold"

@@ -85,8 +85,7 @@ def _clip(time, values, start, stop):
 def integral(time, values, start, stop):
     """Trapezoidal integral of a piecewise-linear waveform over a window."""
     _check_window(time, start, stop)
-    t, v = _clip(time, values, start, stop)
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+    return float(running_integral(*_clip(time, values, start, stop))[-1])
 
 
 def mean(time, values, start, stop):
