@@ -13,22 +13,23 @@ core bench: four-stage pump core at 100 uA from real plate drives
 * soft_start    1 ramps the swing in eighths like the header, 0 starts at
 *               the full swing
 * ramp_step_ns  time between header segments
-* rdrive        output resistance of the final driver inverter (8 to 12 Ohm
-*               from clock_driver at the three corners)
+* rdrive        output resistance of the driver's output stage, 50 Ohm
+*               between its pull-down (36 Ohm) and pull-up (65 Ohm) at tt
+*               (0.1 V from either rail, clock_driver alone)
 * rise_ns, fall_ns, gap_ns
 *               source edges and the fall-to-rise offset, set so that the
-*               drive nodes give 0.53 ns rise and 0.41 ns fall (10-90 %) and
-*               cross at 43 % of the swing at tt, as the real drivers did
-*               into the held plate load of the first phases bench; with
-*               the core as load they cross at 23 to 30 %
+*               drive nodes give 0.19 ns rise and 0.15 ns fall (10-90 %) and
+*               cross at 0.40 of the swing at tt, as the real drivers do
+*               with the core as load on the phases bench (0.19 and 0.15 ns,
+*               crossing 0.39)
 * load_ua       output sink
 .param swing_ratio  = 0.94
 .param soft_start   = 1
 .param ramp_step_ns = 80
-.param rdrive       = 10
-.param rise_ns      = 0.66
-.param fall_ns      = 0.52
-.param gap_ns       = 0.015
+.param rdrive       = 50
+.param rise_ns      = 0.25
+.param fall_ns      = 0.17
+.param gap_ns       = 0
 .param load_ua      = 100
 
 .param swing        = {swing_ratio * vdd}

@@ -20,18 +20,18 @@ vsupply vdd_pin 0   {vdd}
 rsupply vdd_pin vdd 0.5
 
 * ---------------------------------------------------------------- stimulus ---
-* Plate drives with the driver's edges through its 10 Ohm, crossing at 43 %
-* of the swing. The real drivers cross at 23 to 30 % with the core as load,
-* and a crossing near the bottom lets the stack fall into its period-two
-* state. At the disable the drives hold one of the two states that the phase
+* Plate drives with the driver's edges through its 50 Ohm, crossing at 0.40
+* of the swing, as the real drivers do with the core as load (core bench
+* settings). A crossing near the bottom lets the stack fall into its
+* period-two state. At the disable the drives hold one of the two states that the phase
 * generator can hold, drive1 high and drive2 low.
-vphase1  phase1  0 pulse(0 1 5.2n 0.66n 0.52n 4.325n 10n)
-vphase2  phase2  0 pulse(0 1 0.2n 0.66n 0.52n 4.325n 10n)
+vphase1  phase1  0 pulse(0 1 5.2n 0.25n 0.17n 4.75n 10n)
+vphase2  phase2  0 pulse(0 1 0.2n 0.25n 0.17n 4.75n 10n)
 vpumping pumping 0 pwl(0 1 3u 1 3.0001u 0 {3u + t_off} 0 {3u + t_off + 0.1n} 1)
 bdrive1  drive1_src 0 v = vdrive * (v(pumping) * v(phase1) + 1 - v(pumping))
 bdrive2  drive2_src 0 v = vdrive * v(pumping) * v(phase2)
-rdrive1  drive1_src drive1 10
-rdrive2  drive2_src drive2 10
+rdrive1  drive1_src drive1 50
+rdrive2  drive2_src drive2 50
 vdisch   discharge_pin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 3u 0 3.0001u {vdd} {3u + t_off} {vdd} {3u + t_off + 0.1n} 0)
 rdisch   discharge_pin discharge 50
 

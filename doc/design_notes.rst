@@ -338,6 +338,119 @@ not adopted) held the lowest crossing at 0.17 or above at 2.4 ns. It
 raised the largest pair at 100 ps edges to 1.987 V at ff_cold, and larger
 sizes exceeded 2.0 V.
 
+2.9 Drivers sized for efficiency
+--------------------------------
+
+In the clean-clone CI run of commit afda48a the drivers and the core took
+7.08 pC a period besides the pumped charge at tt (the model bench's drive
+charge), 1.27 mW of the 2.21 mW supply, and the pump gave 35.0 %. An
+ammeter in the driver's rail split it (drive run of the model bench, decks
+of that run, plain ngspice): the first three stages of both drivers took
+2.85 pC, and the output stages 8.09 pC, of which 3.87 pC was the charge
+that the held stages passed.
+
+The rest is mostly the core's. With both drivers replaced by ideal
+switches (ngspice sw, on-resistance 20 to 160 Ohm, same held core) the
+drive charge was 3.47 to 3.89 pC: 3.89 with 20 Ohm (crossing 0.10), 3.62
+with 40 Ohm (0.28), 3.56 with 80 Ohm (0.43) and 3.72 with 160 Ohm (0.47).
+It is the charge of the drive nodes' parasitics (173 and 181 fF to ground
+and 44 fF between the two drives in the extraction), of the plates' own
+parasitics (97 to 131 fF each), and of the plate crossings. While both
+plates of a stage stand between about 0.23 and 0.59 of the swing all four
+of its switches conduct; below that band the output switches draw charge
+back from the stage output into both plates, above it the input switches
+push charge back into the stage input. The logic-free whole pump with the
+40 Ohm switches gave 50.0 % at tt, which bounds what driver sizing can
+reach with this core.
+
+Three attempts are recorded in doc/attempts: smaller four-stage chains
+(best 4.39 pC, 44.67 %), a two-stage chain whose crossing was moved by a
+skew in the driver or the phase generator (any delay that moved the
+crossing away from about 0.4 to 0.48 cost charge), and a break-before-make
+gate drive (the slow gates cost more in the core than they saved). The
+driver kept is two stages: an input inverter of 3/8 um and an output stage
+of 25/60 um in four fingers, with low-threshold nfets
+(sky130_fd_pr__nfet_01v8_lvt), which make the fall lead the rise a little
+and place the crossing near 0.39 at tt. The fingers share their drains
+and cut the drain charge. Its output resistance 0.1 V from either rail is
+36 Ohm down and 65 Ohm up at tt (33 and 75 Ohm at ss_cold, 41 and 58 Ohm
+at ff_hot), against 8 to 12 Ohm before.
+
+Single-corner runs of signoff sim on this change (schematic drivers and
+generator, extracted core):
+
+- model bench at tt: drive charge 4.09 pC a period (phase generator
+  0.239 pC), efficiency 45.69 % without the logic (model 45.82 %), output
+  7.698 V;
+- pump bench at tt, with the logic: efficiency 45.36 %, supply 1.698 mW,
+  output 7.704 V, start-up 1026 ns, ripple 12.8 mV, largest 1.8 V pair of
+  the core 1.68 V and of the drivers 1.82 V (1.79 and 1.93 V before);
+- phases bench: crossing 0.389 at tt (0.372 to 0.395 over 20 draws, 0.369
+  to 0.391 over 20 draws with 1 ns clock edges), 0.456 at ff_hot (0.449 with
+  1 ns edges); drive edges 0.19 ns up and 0.15 ns down at tt (10 to 90 %,
+  against 0.064 and 0.061 ns before), dead time 54 ps at tt and 37 ps at
+  ff_hot.
+
+The drive charge row (4.0 pC, the plan's budget) stays pending with
+4.09 pC: the core alone takes 3.5 pC or more, and the drivers' input
+stages and output gates about 0.4 pC. Other sizes near this one gave the
+same: 22/55 um 4.09 pC and 45.75 %, 20/50 um 4.10 pC and 45.75 %, 2.5/7
+with 25/60 um 4.17 pC and 45.45 % (logic-free pump, decks of the model
+bench run above).
+
+The dead time was not widened. The slower drive edges raised the crossing
+from 0.23 to 0.39 at tt, which is where the core loses least; a wider dead
+time lowers it again and costs charge (the crossing-skew record: 0.32 for
+4.72 pC and 43.3 %, 0.19 for 6.00 pC and 40.3 %). The crossing stays
+between 0.37 and 0.46 at every corner, in every draw and with 1 ns clock
+edges, well inside the 0.1 to 0.5 of the phases rows, and far above the 5 %
+at which the period-two state appears (section 1.3).
+
+The core, shutdown and reenable benches drive the plates from sources
+through a resistor. They now use 50 Ohm and edges that give 0.19 and
+0.15 ns at the drive nodes with a crossing of 0.40 (core bench at tt), as
+the new drivers do; they used 10 Ohm and 0.53 and 0.41 ns before.
+
+2.10 The rest of the loss
+-------------------------
+
+From the same runs at tt (model bench breakdown, pump bench):
+
+- Header drop. The header dropped 6 % at 100 uA with the old drivers and
+  now drops 4.4 % (supply bench at tt, 3.9 to 4.8 % over the corners). Its
+  loss does not set the efficiency: with every segment 7.5 or 10 um wide
+  instead of 5 um the output rose from 7.682 to 7.755 and 7.789 V, but the
+  supply rose as much, and the efficiency went from 45.06 to 44.95 and
+  44.90 % (logic-free pump with the 3/8 and 25/60 um driver, decks of the
+  afda48a run). Both the plates' charge and the pumped output scale with
+  the swing. The header was kept, since its first segment sets the start-up
+  current.
+- Input switch. v0 sits about 40 mV below vdd at 100 uA, half a per cent
+  of the output. Not changed.
+- Phase generator. 0.239 pC a period, 0.043 mW, 2.5 % of the supply. Its
+  sizes follow the stress repairs of sections 2.4 and 2.5, and it was not
+  changed.
+- Logic. The pump bench with the logic drew 1.698 mW and the logic-free
+  pump 1.685 mW, so the logic's clock takes about 0.013 mW once the clock
+  gate has shut at ready (section 3.9).
+
+The model bench prints the breakdown of the model's supply power at each
+corner: power_pumped_mw (the load's charge through the input switch and
+each stage's plates, five times the load), power_driver_mw (the drive
+charge), power_generator_mw, which add up to supply_model_mw, and
+power_header_loss_mw, the part of the first two that the header drops.
+
+2.11 Frozen sizes of the drive path
+-----------------------------------
+
+The sizes of the drive path are frozen with this section, for the layout
+that draws them: clock_driver (input stage nfet_01v8_lvt 3 um and pfet
+8 um; output stage nfet_01v8_lvt 25 um and pfet 60 um, four fingers each;
+all at L = 0.15 um), phase_generator as in sections 2.3 to 2.8, and
+driver_supply (eight 5/0.15 um header segments, 4000 um2 of decoupling).
+The figures that they gave are those of section 2.9 and of the clean-clone
+CI run named in the README's results.
+
 3. Control logic
 ================
 
@@ -744,3 +857,16 @@ stage 4 at tt) and, for the last stage, the share of a half period's load
 charge that the output capacitor carries alone (0.30 at tt). The model's
 ripple is their sum over 20 pF. The model bench takes the transistor
 ripple per clock period as well, and prints the signed error.
+
+6.5 First step of the drive run
+-------------------------------
+
+With the two-stage drivers, the model sweep's point at 25 MHz (model bench
+at tt, `make model-sweep`) stopped at 0.2 ps of its drive run with a time
+step too small at the input stage of a driver. The run starts from the
+held stage levels with the plates set to their stage inputs; at 25 MHz
+those levels are lower, and the first step of 20 ps did not converge. The
+same deck with the old four-stage drivers ran, and so did the deck with the
+levels of 100 MHz. The drive run now starts with a 5 ps step and keeps
+20 ps as its largest, which ran at 25 MHz with as many time points
+(25,223 against 25,222 for the deck without initial plate levels).

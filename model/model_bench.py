@@ -439,7 +439,10 @@ xcore {' '.join('0' if port == 'vss' else port for port in ports)} pump_core_ope
 .options method=gear klu
 .control
 set filetype=binary
-tran 20p {t_stop:.6g} uic
+* The first step is 5 ps and the largest 20 ps. A first step of 20 ps failed
+* to converge at 0.2 ps with the two-stage drivers and the held levels of
+* 25 MHz (design notes, section 6.5).
+tran 5p {t_stop:.6g} 0 20p uic
 write model_drive.raw
 .endc
 .end
@@ -663,7 +666,13 @@ def main():
         "supply_model_mw": 1000 * model["supply_w"],
         "efficiency_pct": transistors["efficiency_pct"],
         "efficiency_model_pct": model["efficiency_pct"],
+        "drive_charge_pc": 1e12 * parameters["drive_charge_c"],
+        "phase_charge_pc": 1e12 * parameters["phase_charge_c"],
     }
+    # Where the model's supply power goes; pumped, driver and generator add up
+    # to supply_model_mw, and the header loss is a part of the first two.
+    for part, watts in model["breakdown_w"].items():
+        figures[f"power_{part}_mw"] = 1000 * watts
     for stage, values in enumerate(parameters["stages"], 1):
         figures[f"c{stage}_pf"] = 1e12 * values["c_f"]
         figures[f"cpar{stage}_ff"] = 1e15 * values["cpar_f"]

@@ -118,6 +118,23 @@ def output_ripple(parameters, load, clock):
     return dip + droop
 
 
+def power_breakdown(parameters, load, vdd, clock, header):
+    """Supply power by where its charge goes; the first three add up to it.
+
+    pumped: the load's charge through the input switch and each stage's
+    plates, (1 + STAGES) I; driver: the charge that the drivers and the
+    core's parasitics take each period besides it; generator: the phase
+    generator's charge each period. The header loss, Rh Ih^2, is the part of
+    the first two that the header drops on the way.
+    """
+    return {
+        "pumped": vdd * (1 + STAGES) * load,
+        "driver": vdd * clock * parameters["drive_charge_c"],
+        "generator": vdd * clock * parameters["phase_charge_c"],
+        "header_loss": parameters["header_ohm"] * header ** 2,
+    }
+
+
 def evaluate(parameters, load, vdd=None, clock=None):
     """Output, stage nodes, ripple and power of the pump."""
     checked = check(parameters)
@@ -139,6 +156,7 @@ def evaluate(parameters, load, vdd=None, clock=None):
     supply_w = vdd * supply
     if supply_w <= 0 and load > 0:
         raise ModelError(f"the parameters give a supply power of {supply_w:g} W")
+    header = STAGES * load + clock * checked["drive_charge_c"]
     return {
         "vout_v": nodes[-1],
         "vout_eq4_v": vout_eq4,
@@ -146,6 +164,7 @@ def evaluate(parameters, load, vdd=None, clock=None):
         "swing_v": swing,
         "ripple_v": ripple,
         "supply_w": supply_w,
+        "breakdown_w": power_breakdown(checked, load, vdd, clock, header),
         "efficiency_pct": 100 * nodes[-1] * load / supply_w if load > 0 else 0.0,
     }
 

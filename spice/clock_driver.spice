@@ -1,26 +1,26 @@
 * ----------------------------------------------------------------------------
-* clock_driver.spice  tapered plate driver on vdrive
+* clock_driver.spice  plate driver on vdrive, two stages
 * ----------------------------------------------------------------------------
+* The plates lose charge wherever both of them stand between about 0.23 and
+* 0.59 of the swing, where all four switches of a stage conduct, so the
+* output must pass the middle of its swing fast; outside that band an edge
+* may be slow. Two stages with a taper of about 8 do that for 0.4 pC of gate
+* charge a period in both drivers, against 2.85 pC for the four-stage chain
+* of 120/320 um before (design notes, section 2.9). The nfets are
+* low-threshold, so the plates fall a little ahead of the other rising, and
+* the drives cross near 0.39 of the swing at tt, where the charge lost in
+* the core is least.
 
 .subckt clock_driver in out vdrive vss
 
-* stage 1
-XMN1 n1  in vss    vss    sky130_fd_pr__nfet_01v8 W=1.9  L=0.15 ad=0.551  as=0.551  pd=4.38   ps=4.38   nrd=0.153    nrs=0.153
-XMP1 n1  in vdrive vdrive sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58  nrd=0.058    nrs=0.058
+* input stage, on the phase generator's 2/5 um output inverter
+XMN1 n1  in vss    vss    sky130_fd_pr__nfet_01v8_lvt W=3  L=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  nrd=0.0967 nrs=0.0967   $ turns the output pfet on
+XMP1 n1  in vdrive vdrive sky130_fd_pr__pfet_01v8     W=8  L=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 nrd=0.0363 nrs=0.0363   $ turns the output nfet on, ahead of the rise
 
-* stage 2
-XMN2 n2  n1 vss    vss    sky130_fd_pr__nfet_01v8 W=7.5  L=0.15 ad=2.175  as=2.175  pd=15.58  ps=15.58  nrd=0.0387   nrs=0.0387
-XMP2 n2  n1 vdrive vdrive sky130_fd_pr__pfet_01v8 W=20   L=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58  nrd=0.0145   nrs=0.0145
-
-* stage 3
-XMN3 n3  n2 vss    vss    sky130_fd_pr__nfet_01v8 W=30   L=0.15 ad=8.7    as=8.7    pd=60.58  ps=60.58  nrd=0.00967  nrs=0.00967
-XMP3 n3  n2 vdrive vdrive sky130_fd_pr__pfet_01v8 W=80   L=0.15 ad=23.2   as=23.2   pd=160.6  ps=160.6  nrd=0.00362  nrs=0.00362
-
-* output stage
-* Twice the 60/150 um first cut, which gave 1.11 ns rise and 0.80 ns fall into
-* 12.15 pF. Now 0.53 ns rise and 0.41 ns fall (block bench, tt), and the faster
-* fall keeps the plate crossing below mid-swing.
-XMN4 out n3 vss    vss    sky130_fd_pr__nfet_01v8 W=120  L=0.15 ad=34.8   as=34.8   pd=240.6  ps=240.6  nrd=0.00242  nrs=0.00242
-XMP4 out n3 vdrive vdrive sky130_fd_pr__pfet_01v8 W=320  L=0.15 ad=92.8   as=92.8   pd=640.6  ps=640.6  nrd=0.000906 nrs=0.000906
+* output stage, four fingers each, sharing their drains
+XMN2 out n1  vss    vss    sky130_fd_pr__nfet_01v8_lvt W=25 L=0.15 nf=4
++ ad=3.625 as=5.4375 pd=26.16 ps=39.24 nrd=0.0116 nrs=0.0116                  $ 12 pF of plates through the middle in about 0.2 ns
+XMP2 out n1  vdrive vdrive sky130_fd_pr__pfet_01v8     W=60 L=0.15 nf=4
++ ad=8.7   as=13.05  pd=61.16 ps=91.74 nrd=0.00483 nrs=0.00483               $ 2.4 times the nfet, for a crossing below half the swing
 
 .ends clock_driver

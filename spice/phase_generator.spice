@@ -67,8 +67,8 @@ XMPB2  nand2       nand1      vdd         vdd sky130_fd_pr__pfet_01v8 W=2    L=0
 
 * phase outputs
 XMNO1  phase1      nand1      vss         vss sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nrd=0.145 nrs=0.145
-XMPO1  phase1      nand1      vdd         vdd sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ drives 6.9 um of driver input
+XMPO1  phase1      nand1      vdd         vdd sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ drives 11 um of driver input
 XMNO2  phase2      nand2      vss         vss sky130_fd_pr__nfet_01v8 W=2    L=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nrd=0.145 nrs=0.145
-XMPO2  phase2      nand2      vdd         vdd sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ drives 6.9 um of driver input
+XMPO2  phase2      nand2      vdd         vdd sky130_fd_pr__pfet_01v8 W=5    L=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 nrd=0.058 nrs=0.058   $ drives 11 um of driver input
 
 .ends phase_generator

@@ -100,6 +100,20 @@ def test_drive_and_phase_charge_load_the_header_and_supply():
     assert result["supply_w"] == pytest.approx(1.8 * 650e-6, rel=1e-9)
 
 
+def test_power_breakdown_adds_up_to_the_supply():
+    loaded = dict(CASE, drive_charge_c=4e-12, phase_charge_c=0.2e-12)
+    result = evaluate(loaded)
+    parts = result["breakdown_w"]
+    # 5 x 100 uA, 4 pC and 0.2 pC at 100 MHz, all at 1.8 V; header
+    # 400 + 400 uA through 250 Ohm.
+    assert parts["pumped"] == pytest.approx(0.9e-3, rel=1e-9)
+    assert parts["driver"] == pytest.approx(0.72e-3, rel=1e-9)
+    assert parts["generator"] == pytest.approx(0.036e-3, rel=1e-9)
+    assert parts["header_loss"] == pytest.approx(250 * 800e-6 ** 2, rel=1e-9)
+    total = parts["pumped"] + parts["driver"] + parts["generator"]
+    assert total == pytest.approx(result["supply_w"], rel=1e-9)
+
+
 def test_settling_factor():
     # equal time constants give coth(T / (4 tau))
     assert pump_model.settling_factor(10e-9, 2.5e-9, 2.5e-9) == pytest.approx(
