@@ -18,8 +18,8 @@ about 3.7 V.
 A 100 MHz clock enters the control logic, which synchronises enable, ramps
 the plate drivers' rail (vdrive) through a segmented header, releases the
 discharge and gates the phases. A cross-coupled NAND generator turns the
-clock into two non-overlapping phases, and a tapered inverter chain on
-vdrive drives the bottom plates of each phase. When enable falls the phases
+clock into two non-overlapping phases, and a two-stage inverter on vdrive
+drives the bottom plates of each phase. When enable falls the phases
 hold their last levels and g5v0d10v5 pull-downs with one time constant
 discharge v0, every stage node and the output together.
 
@@ -134,21 +134,23 @@ A clock edge faster than 100 ps overshoots the phase generator's input
 inverter: a design-review run of the generator alone gave 2.04 V across a
 1.8 V device at ff_hot with a 25 ps edge and 1.99 V with a 68 ps edge.
 
-A clock edge slower than 1 ns delays the phase2 request behind the phase1
-request at every falling clock edge, so the plate drives cross lower in the
-swing, towards the 5 % at which the stack can fall into a period-two state.
-With 1 ns edges the phases bench (schematic generator and drivers,
-extracted core) gave a lowest crossing of 0.218, 0.221, 0.273 and 0.156 of
-the swing at tt, ss_cold, ff_hot and ff_cold, against 0.181 at ff_cold with
-100 ps edges. At ff_cold the crossing falls to 0.095 with 2 ns edges, below
-the 0.1 that the rows hold. The benches drive the clock with a linear ramp
+A slow clock edge delays the phase2 request behind the phase1 request at
+every falling clock edge, so the plate drives cross lower in the swing,
+towards the 5 % at which the stack can fall into a period-two state. With
+1 ns edges the phases bench (schematic generator and drivers, extracted
+core) gave a lowest crossing of 0.382, 0.317, 0.449 and 0.366 of the swing
+at tt, ss_cold, ff_hot and ff_cold in the clean-clone CI run of commit
+6da2ee6, within 0.01 of the crossing with 100 ps edges. Edges slower than
+1 ns have not been run with the present drivers; with the drivers before
+them the crossing fell to 0.095 at ff_cold with 2 ns edges (design notes,
+section 2.8), so 1 ns stays the limit. The benches drive the clock with a linear ramp
 of 100 ps from 0 to 100 %, which is 80 ps from 10 to 90 %, slightly faster
 than the minimum.
 
 4. Electrical characteristics
 =============================
 
-The figures below come from the clean-clone CI run of commit 38011d6
+The figures below come from the clean-clone CI run of commit 6da2ee6
 (`make test`), with the pump core simulated from its extracted layout
 (capacitance only) beside its tub junctions, the logic from the kit cells'
 extracted layout, and the other blocks from their schematics. The model
@@ -170,16 +172,16 @@ where the output stands within 0.2 % of its final value.
      - Model (tt, ss_cold, ff_hot, ff_cold)
      - Limit
    * - Output at 100 uA (V)
-     - 7.77
-     - 7.19
-     - 8.28
-     - 8.40
-     - 7.74, 7.16, 8.27, 8.37
+     - 7.70
+     - 7.18
+     - 8.15
+     - 8.31
+     - 7.70, 7.16, 8.16, 8.29
      - at least 5.5; 6.0 at tt
    * - Output at 100 uA and 1.7 V supply (V)
-     - 7.27
-     - 7.19
-     - 7.31
+     - 7.23
+     - 7.18
+     - 7.22
      -
      -
      - at least 5.5
@@ -188,75 +190,75 @@ where the output stands within 0.2 % of its final value.
      -
      -
      -
-     - 0.26, 0.46, 0.06, 0.37
+     - 0.03, 0.21, 0.13, 0.19
      - at most 5
    * - Output of Eq. 4 read literally, error (%)
      -
      -
      -
      -
-     - 10.0, 13.3, 7.9, 8.0
+     - 9.1, 12.6, 6.3, 7.0
      -
    * - Start-up, enable to 90 % (ns)
-     - 1011
-     - 1276
-     - 891
-     - 921
+     - 1026
+     - 1322
+     - 893
+     - 923
      -
      - at most 2000
    * - Output drift across the loaded window (mV)
-     - 0.6
-     - 3.1
-     - 0.2
-     - 0.3
+     - 1.8
+     - 4.8
+     - 0.1
+     - 0.1
      -
      - at most 10
    * - Ripple per clock period, 100 uA into 20 pF (mV)
-     - 12.5
-     - 10.7
-     - 13.6
-     - 13.8
-     - 12.6, 10.8, 13.6, 13.9
+     - 12.8
+     - 10.5
+     - 15.4
+     - 14.3
+     - 12.6, 10.4, 15.2, 13.9
      - at most 60
    * - Model ripple against the run without logic (%)
      -
      -
      -
      -
-     - +1.2, -1.2, +0.0, +0.9
+     - -1.4, -1.6, +0.2, -2.3
      -
    * - Supply power at 100 uA (mW)
-     - 2.22
-     - 1.93
-     - 2.71
-     - 2.41
-     - 2.21, 1.91, 2.72, 2.42
+     - 1.70
+     - 1.45
+     - 2.06
+     - 1.89
+     - 1.68, 1.43, 2.04, 1.87
      - at most 4 at tt
    * - Efficiency at 100 uA (%)
-     - 35.0
-     - 37.3
-     - 30.5
-     - 34.8
-     - 35.0, 37.4, 30.5, 34.6
-     - at least 30 at tt (40 stretch)
+     - 45.4
+     - 49.6
+     - 39.6
+     - 43.9
+     - 45.8, 50.2, 39.9, 44.4
+     - at least 30 at tt (40 stretch, 45 own row)
    * - Output with no load (V)
-     - 8.45
-     - 7.96
-     - 8.89
-     - 9.00
+     - 8.35
+     - 7.93
+     - 8.74
+     - 8.87
      -
      -
    * - Disable to 10 % of the no-load output (ns)
      - 706
-     - 564
-     - 895
+     - 565
+     - 890
      - 813
      -
      -
    * - Supply current disabled, clock running (uA)
      - 6.33
      - 5.89
-     - 13.17
+     - 11.66
      - 6.82
      -
      - at most 5 at tt, not met
@@ -265,29 +267,70 @@ where the output stands within 0.2 % of its final value.
      -
      -
      -
-     - 95.4, 94.6, 95.5, 96.3
+     - 95.6, 95.0, 95.7, 96.4
      - at least 90
-   * - Plate-drive crossing, highest and lowest (fraction of the swing)
-     - 0.32, 0.16
-     - 0.27, 0.16
-     - 0.36, 0.21
-     - 0.26, 0.14
+   * - Plate-drive crossing in the pump, highest and lowest (fraction of the swing)
+     - 0.42, 0.38
+     - 0.35, 0.31
+     - 0.46, 0.43
+     - 0.42, 0.33
      -
      - below 0.5, above 0.1 (phases bench)
 
 The model's supply power and efficiency are those of the run without the
-logic, so they leave out the logic's share. The ripple is the largest
-peak-to-peak within one clock period. The model's ripple is the dip at each
-plate crossing, from the charge that the stage-4 switches draw back from
-the output and return, plus the droop that the 20 pF load carries alone
-between crossings, both taken from the drive run of the model bench. It is
-within 1.2 % of the run without logic at every corner. The ripple over the
-whole 400 ns window, which takes in the output's own drift, was 13.3, 14.7,
-13.9 and 14.2 mV.
+logic, so they leave out the logic's share, about 0.013 mW at tt once the
+clock gate has shut. The ripple is the largest peak-to-peak within one clock
+period. The model's ripple is the dip at each plate crossing, from the
+charge that the stage-4 switches draw back from the output and return, plus
+the droop that the 20 pF load carries alone between crossings, both taken
+from the drive run of the model bench. It is within 2.3 % of the run without
+logic at every corner. The ripple over the whole 400 ns window, which takes
+in the output's own drift, was 14.8, 16.2, 15.6 and 14.5 mV.
 
-The drawn core alone (core bench, bench drives, extracted) gave 7.45, 7.03,
-7.80 and 7.93 V at 100 uA (tt, ss_cold, ff_hot, ff_cold), and 7.45 V in
-each of ten mismatch draws at tt, in the same CI run.
+The model bench splits its supply power as listed below (same run). The
+pumped power carries the load's charge through the input switch and each
+stage's plates, five times the load. The drive power is the charge that the
+header carries each period besides it: the drivers' own gate, drain and
+crowbar charge and the charge of the core's parasitics and plate crossings
+(design notes, section 2.9). The three parts add up to the model's supply
+power, and the header loss is a part of the first two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Part of the supply power (mW)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Pumped charge
+     - 0.900
+     - 0.850
+     - 0.950
+     - 0.950
+   * - Drive charge (4.09, 3.18, 5.46 and 4.59 pC a period)
+     - 0.737
+     - 0.540
+     - 1.037
+     - 0.871
+   * - Phase generator
+     - 0.043
+     - 0.036
+     - 0.058
+     - 0.047
+   * - of which header loss
+     - 0.064
+     - 0.059
+     - 0.079
+     - 0.062
+
+The drive charge stays above the plan's 4.0 pC at tt (section 10). With
+ideal switches in place of the drivers the core alone takes 3.5 to 3.9 pC.
+
+The drawn core alone (core bench, bench drives through 50 Ohm, extracted)
+gave 7.56, 7.07, 8.00 and 8.07 V at 100 uA (tt, ss_cold, ff_hot, ff_cold),
+and 7.554 to 7.555 V in ten mismatch draws at tt, in the same CI run.
 
 5. Curves
 =========
@@ -295,7 +338,11 @@ each of ten mismatch draws at tt, in the same CI run.
 The output against load was taken from the model at tt with the parameters
 of its block runs, beside runs of the whole pump without its logic (extracted
 core) at each load, by `make model-sweep` (doc/model_sweep.rst lists every
-point and its error).
+point and its error). The sweep was run with the drivers of commit 6da2ee6.
+The efficiency at 100 uA is 45.7 % on the transistors without the logic and
+45.8 % in the model, and it rises to 56.6 % at 200 uA. The point at 25 MHz
+is a listed miss of the model with the tt parameters (-5.96 %, within
+2.2 % with its own block runs).
 
 .. figure:: model_vout_load.png
 
@@ -307,7 +354,7 @@ point and its error).
 
 The start-up and ripple plots are drawn by scripts/datasheet_plots.py
 (`make datasheet-plots`) from the output that the pump bench wrote in
-the clean-clone CI run of commit 05355b4, at tt with the extracted core.
+the clean-clone CI run of commit 6da2ee6, at tt with the extracted core.
 
 .. figure:: pump_startup.png
 
@@ -330,7 +377,7 @@ through the whole pump bench (enable, the loaded window, the sink stepped to
 zero and the disable from the no-load output) and through the sequence bench
 (a re-enable 200 ns into a discharge, then a clock stopped low with enable
 high and a disable). The largest pairs in the clean-clone CI run of commit
-38011d6 are listed below, the larger of the two benches at each corner.
+6da2ee6 are listed below, the larger of the two benches at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -343,10 +390,10 @@ high and a disable). The largest pairs in the clean-clone CI run of commit
      - ff_cold
      - Limit
    * - 1.8 V, pump core (V)
+     - 1.68
+     - 1.60
+     - 1.76
      - 1.79
-     - 1.67
-     - 1.86
-     - 1.93
      - 2.0
    * - 1.8 V, phase generator (V)
      - 1.89
@@ -355,44 +402,44 @@ high and a disable). The largest pairs in the clean-clone CI run of commit
      - 1.98
      - 2.0
    * - 1.8 V, plate drivers (V)
-     - 1.83
+     - 1.82
      - 1.73
-     - 1.93
-     - 1.93
+     - 1.92
+     - 1.92
      - 2.0
    * - 1.8 V, driver supply (V)
-     - 1.87
+     - 1.86
      - 1.78
-     - 1.96
+     - 1.95
      - 1.97
      - 2.0
    * - 1.8 V, kit cells of the logic (V)
      - 2.20
      - 2.21
      - 2.17
-     - 2.27
+     - 2.26
      - 2.0, not met
    * - g5v0d10v5 (V)
-     - 8.59
-     - 8.06
-     - 9.01
-     - 9.20
+     - 8.49
+     - 8.03
+     - 8.86
+     - 9.06
      - 10.5
    * - MIM dielectric (V)
-     - 3.48
-     - 3.29
-     - 3.67
-     - 3.70
+     - 3.46
+     - 3.28
+     - 3.63
+     - 3.66
      - 5, the kit's model range
    * - Forward step of a stage tub, stage input above output (V)
      - 1.59
-     - 1.58
-     - 1.39
-     - 1.71
+     - 1.57
+     - 1.38
+     - 1.72
      - 0.3, not met
 
-After the stopped-clock disable the highest stage node was 0.10, 0.05, 0.13
-and 0.13 V 1.1 us later (tt, ss_cold, ff_hot, ff_cold). The inner nodes of
+After the stopped-clock disable the highest stage node was 0.08, 0.05, 0.18
+and 0.16 V 1.1 us later (tt, ss_cold, ff_hot, ff_cold). The inner nodes of
 the kit's dfrtp_1 flip-flops rise past the rail at their own clock edges, so
 the logic holds the stress row open (section 10). The largest forward step
 of the tubs comes at enable, in stage 1, in both benches (section 7).
@@ -444,7 +491,7 @@ held-phase sequence (design review record, section 3).
   2.5 V with the pull-downs off.
 - At enable the input switch lifts v0 to the rail before the stack has
   charged, so the stage-1 p-well to deep n-well junction is forward-biased
-  for a few hundred nanoseconds (1.59 V at tt and 1.71 V at ff_cold on the pump
+  for a few hundred nanoseconds (1.59 V at tt and 1.72 V at ff_cold on the pump
   bench). In
   silicon it conducts and injects into the substrate at every enable
   (section 10).
@@ -466,7 +513,7 @@ below.
   and there is no body effect.
 - Junctions standing at the output. The deep n-well of stage k stands at
   v_k, so the stage-4 tub holds the whole output to the substrate. The
-  no-load output at 1.9 V was 9.00 V at ff_cold and 8.89 V at ff_hot in the
+  no-load output at 1.9 V was 8.87 V at ff_cold and 8.74 V at ff_hot in the
   CI run named in section 4, well under the 16.95 V breakdown of the kit's
   substrate to deep n-well junction model. The p-well to deep n-well
   junction of each stage holds one stage gain in reverse while the pump
@@ -477,7 +524,7 @@ below.
   and not the stage. The kit states its MIM model for 0 to 5 V, so stages 3
   and 4 use two arrays in series.
 - Thin-oxide switches. The 1.8 V switches hold 2.0 V between any two
-  terminals, so the plate drivers run from vdrive, about 6 % below vdd, and
+  terminals, so the plate drivers run from vdrive, about 4 % below vdd, and
   the plates are large enough to keep the droop under 0.2 V.
 - Input switch and pull-downs. The input switch and the pull-downs are
   g5v0d10v5 devices, which hold 10.5 V.
@@ -491,7 +538,7 @@ transistors, and simulated in every whole-pump run from the kit cells'
 extracted layout. It is also taken through the stock OpenROAD flow
 (`make control-flow`) at the slow and fast corners with 5 % derates.
 
-The logic's figures in the clean-clone CI run of commit 38011d6 are listed
+The logic's figures in the clean-clone CI run of commit 6da2ee6 are listed
 below.
 
 .. list-table::
@@ -523,7 +570,7 @@ netlist that the pump benches simulate (design notes, section 3.8).
 10. Open items
 ==============
 
-Four rows stand open in signoff/pending, each after three or more recorded
+Five rows stand open in signoff/pending, each after three or more recorded
 attempts.
 
 .. list-table::
@@ -533,20 +580,27 @@ attempts.
    * - Row
      - Reason
    * - stress_1v8
-     - The kit cells of the control logic reach 2.20 V (tt), 2.21 V (ss_cold), 2.17 V (ff_hot) and 2.27 V
-       (ff_cold) between inner
-       nodes of their dfrtp_1 flip-flops. No flip-flop of sky130_fd_sc_hd
-       that could replace it holds 2.0 V at every corner on a bench of its
-       own (doc/attempts/stress_1v8_flip_flop_survey.rst), so the row is
-       out of reach with this library. Every hand-written block holds
-       2.0 V by its own rows.
+     - The kit cells of the control logic reach 2.20 V (tt), 2.21 V
+       (ss_cold), 2.17 V (ff_hot) and 2.26 V (ff_cold) between inner nodes
+       of their dfrtp_1 flip-flops. No flip-flop of sky130_fd_sc_hd that
+       could replace it holds 2.0 V at every corner on a bench of its own
+       (doc/attempts/stress_1v8_flip_flop_survey.rst), so the row is out of
+       reach with this library. Every hand-written block holds 2.0 V by its
+       own rows.
    * - shutdown_current
      - 6.33 uA at tt with the clock running and enable low. The two
        free-running synchroniser flip-flops and the clock gate set the floor.
    * - pump_forward_step, sequence_forward_step
      - At enable v0 reaches the rail before the stack has charged, and the
-       stage-1 p-well to deep n-well junction stands 1.39 to 1.71 V forward
+       stage-1 p-well to deep n-well junction stands 1.38 to 1.72 V forward
        (pump and sequence benches). Three start-up changes were tried
        (doc/attempts/forward_step_*.rst) and none held 0.3 V.
+   * - drive_charge
+     - 4.09 pC a period at tt against the plan's 4.0 pC. The core's
+       parasitics and plate crossings alone take 3.5 to 3.9 pC with ideal
+       switches as drivers, and three driver designs that took less of
+       their own charge lost more in the core
+       (doc/attempts/drive_charge_*.rst).
 
-The efficiency stretch row (40 %) is not met, at 35.0 % at tt.
+The efficiency rows are met at tt: 45.4 % against 30 %, the stretch row's
+40 % and the project's own 45 %.

@@ -341,27 +341,35 @@ sizes exceeded 2.0 V.
 2.9 Drivers sized for efficiency
 --------------------------------
 
-In the clean-clone CI run of commit afda48a the drivers and the core took
-7.08 pC a period besides the pumped charge at tt (the model bench's drive
-charge), 1.27 mW of the 2.21 mW supply, and the pump gave 35.0 %. An
-ammeter in the driver's rail split it (drive run of the model bench, decks
-of that run, plain ngspice): the first three stages of both drivers took
-2.85 pC, and the output stages 8.09 pC, of which 3.87 pC was the charge
-that the held stages passed.
+In the clean-clone CI run of commit afda48a the header carried 7.08 pC a
+period at tt besides the pumped charge (the model bench's drive charge),
+1.27 mW of the 2.21 mW supply, and the pump gave 35.0 % (35.2 % without
+the logic). Ammeters in the driver's rails split the header's charge a
+period (drive run of the model bench, decks of that run, plain ngspice,
+outside signoff): the first three stages of both drivers took 2.85 pC, and
+the output stages 8.09 pC, of which 3.87 pC was the charge that the held
+stages passed. The other 4.22 pC that the output stages passed went into
+the drains of the output stages, through them as crowbar current, and
+into the core's parasitics and plate crossings.
 
-The rest is mostly the core's. With both drivers replaced by ideal
-switches (ngspice sw, on-resistance 20 to 160 Ohm, same held core) the
-drive charge was 3.47 to 3.89 pC: 3.89 with 20 Ohm (crossing 0.10), 3.62
-with 40 Ohm (0.28), 3.56 with 80 Ohm (0.43) and 3.72 with 160 Ohm (0.47).
+That last part is mostly the core's. With both drivers replaced by ideal
+switches (ngspice sw, same held core, plain ngspice outside signoff) the
+drive charge was 3.47 to 3.89 pC over on-resistances of 20 to 160 Ohm,
+equal or unequal up and down. Equal: 3.89 with 20 Ohm (crossing 0.10),
+3.62 with 40 Ohm (0.28), 3.56 with 80 Ohm (0.43) and 3.72 with 160 Ohm
+(0.47). Unequal (up, down): 3.86 with 40 and 20 Ohm (0.10), 3.67 with 80
+and 40 Ohm (0.26), 3.58 with 20 and 40 Ohm (0.30), 3.52 with 80 and
+160 Ohm (0.56), and the least, 3.47, with 40 and 80 Ohm (0.49).
 It is the charge of the drive nodes' parasitics (173 and 181 fF to ground
 and 44 fF between the two drives in the extraction), of the plates' own
 parasitics (97 to 131 fF each), and of the plate crossings. While both
 plates of a stage stand between about 0.23 and 0.59 of the swing all four
 of its switches conduct; below that band the output switches draw charge
 back from the stage output into both plates, above it the input switches
-push charge back into the stage input. The logic-free whole pump with the
-40 Ohm switches gave 50.0 % at tt, which bounds what driver sizing can
-reach with this core.
+push charge back into the stage input. The logic-free whole pump with
+ideal switches gave 48.2 to 50.0 % at tt (50.0 % with 40 Ohm, 49.5 % with
+80 Ohm and 48.2 % with 160 Ohm), about what driver sizing can reach with
+this core.
 
 Three attempts are recorded in doc/attempts: smaller four-stage chains
 (best 4.39 pC, 44.67 %), a two-stage chain whose crossing was moved by a
@@ -385,11 +393,16 @@ generator, extracted core):
 - pump bench at tt, with the logic: efficiency 45.36 %, supply 1.698 mW,
   output 7.704 V, start-up 1026 ns, ripple 12.8 mV, largest 1.8 V pair of
   the core 1.68 V and of the drivers 1.82 V (1.79 and 1.93 V before);
-- phases bench: crossing 0.389 at tt (0.372 to 0.395 over 20 draws, 0.369
-  to 0.391 over 20 draws with 1 ns clock edges), 0.456 at ff_hot (0.449 with
-  1 ns edges); drive edges 0.19 ns up and 0.15 ns down at tt (10 to 90 %,
-  against 0.064 and 0.061 ns before), dead time 54 ps at tt and 37 ps at
-  ff_hot.
+- phases bench, 20 draws at each corner: crossing 0.389 at tt (0.372 to
+  0.395 over the draws, 0.369 to 0.391 with 1 ns clock edges), 0.456 at
+  ff_hot (0.443 to 0.460, 0.438 with 1 ns edges), 0.322 at ss_cold and
+  0.376 at ff_cold (0.297 to 0.380 over the draws of both, 0.297 with 1 ns
+  edges); largest driver pair 1.93 V at ff_cold; drive edges 0.19 ns up and
+  0.15 ns down at tt (10 to 90 %, against 0.064 and 0.061 ns before), dead
+  time 54 ps at tt and 37 ps at ff_hot.
+
+The clean-clone CI run of commit 6da2ee6 gave the same figures at tt and
+those of section 2.11 at every corner.
 
 The drive charge row (4.0 pC, the plan's budget) stays pending with
 4.09 pC: the core alone takes 3.5 pC or more, and the drivers' input
@@ -402,9 +415,13 @@ The dead time was not widened. The slower drive edges raised the crossing
 from 0.23 to 0.39 at tt, which is where the core loses least; a wider dead
 time lowers it again and costs charge (the crossing-skew record: 0.32 for
 4.72 pC and 43.3 %, 0.19 for 6.00 pC and 40.3 %). The crossing stays
-between 0.37 and 0.46 at every corner, in every draw and with 1 ns clock
-edges, well inside the 0.1 to 0.5 of the phases rows, and far above the 5 %
-at which the period-two state appears (section 1.3).
+between 0.30 and 0.46 at every corner, in every draw and with 1 ns clock
+edges, inside the 0.1 to 0.5 of the phases rows, and far above the 5 % at
+which the period-two state appears (section 1.3). At the six crossings of
+the ranges it lay between 0.32 and 0.45 (doc/crossings.rst). A weaker
+output pfet in the phase generator delays each phase's rise behind the
+other's fall, which widens the dead time; it is the generator case of the
+crossing-skew record. No sweep of the latch's own delay was run.
 
 The core, shutdown and reenable benches drive the plates from sources
 through a resistor. They now use 50 Ohm and edges that give 0.19 and
@@ -448,8 +465,42 @@ that draws them: clock_driver (input stage nfet_01v8_lvt 3 um and pfet
 8 um; output stage nfet_01v8_lvt 25 um and pfet 60 um, four fingers each;
 all at L = 0.15 um), phase_generator as in sections 2.3 to 2.8, and
 driver_supply (eight 5/0.15 um header segments, 4000 um2 of decoupling).
-The figures that they gave are those of section 2.9 and of the clean-clone
-CI run named in the README's results.
+In the clean-clone CI run of commit 6da2ee6 (extracted core, schematic
+drivers and generator) they gave, at tt, ss_cold, ff_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Efficiency at 100 uA, pump bench (%)
+     - 45.36
+     - 49.58
+     - 39.64
+     - 43.93
+   * - Drive charge a period, model bench (pC)
+     - 4.09
+     - 3.18
+     - 5.46
+     - 4.59
+   * - Output at 100 uA (V)
+     - 7.70
+     - 7.18
+     - 8.15
+     - 8.31
+   * - Plate-drive crossing, phases bench
+     - 0.389
+     - 0.322
+     - 0.456
+     - 0.376
+   * - Largest 1.8 V pair of the drivers (V)
+     - 1.82
+     - 1.73
+     - 1.92
+     - 1.92
 
 3. Control logic
 ================

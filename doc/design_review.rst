@@ -416,3 +416,127 @@ and what was done for each are listed in the following table.
        at 2 ns (design notes, section 2.8).
      - The phases bench at 1 ns at every corner and in 20 draws, rows
        ending in _slow_edge.
+
+6. Review of the drivers sized for efficiency
+=============================================
+
+The plate drivers were changed from a four-stage chain with a 120/320 um
+output to two stages with low-threshold nfets (design notes, section 2.9).
+The change was reviewed by one reader who had only the specification and
+the change: the plan's efficiency budget, the driver netlists before and
+after, the changed bench drives, the new rows and the design notes of
+sections 2.9 to 2.11, written before the clean-clone CI run of commit
+6da2ee6. The reader ran nothing. The findings and what was done with each
+are listed in the following table. The figures are those of that CI run
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - E1
+     - The crossing was shown in draws at tt only. The low-threshold nfet
+       against the regular pfet could move it past 0.5 at ff_hot.
+     - must fix
+     - No design change. Over 20 draws at every corner the crossing lay
+       between 0.297 (ss_cold) and 0.460 (ff_hot), and between 0.297 and
+       0.456 with 1 ns clock edges.
+     - The phases rows at every corner in CI, and single runs of signoff
+       sim with 20 draws at ss_cold, ff_hot and ff_cold (design notes,
+       section 2.9). A run of 200 draws was not made.
+   * - E2
+     - On the first header steps vdrive is low and the regular pfets are
+       weak, so the crossing could fall towards the period-two state.
+     - must fix
+     - No design change. During the ramp the crossing stands higher, not
+       lower: in the logic-free pump of the model bench the lowest
+       crossing of each 100 ns fell from 0.66 at 200 ns to 0.47 at
+       600 ns at ss_cold (0.69 to 0.45 at tt), and settled at 0.33 (0.39). The old drivers crossed higher
+       still during the ramp. The start-up took 1322 ns at ss_cold.
+     - The crossings of model_pump.raw of the model bench at tt and
+       ss_cold in the CI run, read per 100 ns, and the startup row.
+   * - E3
+     - Stress was shown at tt only.
+     - must fix
+     - No design change. The largest driver pair was 1.92 V at ff_cold
+       and ff_hot, through enable, disable, a re-enable and a stopped
+       clock.
+     - The pump and sequence benches at every corner, rows
+       pump_stress_drive1 and pump_stress_drive2 and the phases rows.
+   * - E4
+     - The core, shutdown and reenable benches drive the plates through
+       50 Ohm with tt edges at every corner, while the drivers are 33 to
+       75 Ohm, unequal up and down.
+     - should check
+     - No change. These are block benches of the core and the
+       shutdown. The whole-pump benches, with the real drivers at every
+       corner, hold the same limits.
+     - The pump and sequence benches at every corner. A run at crossings
+       of 0.30 and 0.50 was not made.
+   * - E5
+     - Low-threshold nfets leak while disabled, at 125 C most.
+     - should check
+     - No change. The disabled supply current was 6.33, 5.89, 11.66 and
+       6.82 uA (tt, ss_cold, ff_hot, ff_cold), against 6.33, 5.89, 13.17
+       and 6.82 uA with the old drivers (CI run of commit 38011d6).
+     - The pump bench's shutdown_ua at every corner. A DC run of the
+       driver's leakage in each held state was not made.
+   * - E6
+     - The drive-charge row counts the core's charge too, so the plan's
+       4.0 pC cannot be met by the drivers.
+     - must fix
+     - The row keeps the plan's budget and the model bench's figure. It
+       stands in signoff/pending at 4.09 pC with its three attempts and
+       the ideal-switch runs. The drivers' own share was not split out in
+       the model bench.
+     - The drive_charge row at tt.
+   * - E7
+     - The floor of the core's charge quoted 3.47 pC without the run that
+       gave it, and swept only equal resistances.
+     - should check
+     - The notes now list the unequal cases (3.47 pC with 40 Ohm up and
+       80 Ohm down, crossing 0.49) and say that these runs were made with
+       plain ngspice, outside signoff. Their decks are not committed.
+     - Design notes, section 2.9.
+   * - E8
+     - The accounting of the 7.08 pC looked like the drivers' charge
+       alone.
+     - should check
+     - The notes now say that the output stages' 8.09 pC less the
+       3.87 pC of pumped charge holds the drains, the crowbar current and
+       the core's parasitics and crossings. The model bench prints a
+       breakdown whose parts add up to its supply power.
+     - The model bench's power_*_mw figures at every corner.
+   * - E9
+     - The efficiency row has 0.36 points of margin, on schematic
+       drivers and generator.
+     - must fix before the row lands
+     - Kept at 45 %, the plan's budget. The drawn drivers are for a later
+       change, whose extraction will show the wiring's share; pump_top
+       already carries 40 fF estimates on each drive.
+     - The efficiency_budget row at tt.
+   * - E10
+     - Not widening the dead time was argued from the skew record, not
+       from a sweep of the dead time.
+     - should check
+     - The notes now say that a weaker output pfet in the generator
+       widens the dead time and is the generator case of that record,
+       and that the latch's own delay was not swept.
+     - The crossing-skew record.
+   * - E11
+     - The sizes were frozen on single-corner runs.
+     - must fix
+     - The design notes give the figures of the whole CI run of commit
+       6da2ee6 at every corner.
+     - The clean-clone CI run of commit 6da2ee6.
+   * - E12
+     - Low-threshold nfets add implant rules to the drawn driver.
+     - note
+     - The core already draws nfet_01v8_lvt pairs, whose implant passes
+       DRC.
+     - DRC and LVS of the drawn driver, in the later layout change.

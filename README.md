@@ -1,6 +1,6 @@
 # fatstage-pump
 
-fatstage-pump is a hard IP block for a SKY130 power-management chip. It is a four-stage Pelliconi cross-coupled charge pump that lifts the 1.7 to 1.9 V rail to about 7.5 V at 100 uA, for high-side drivers and program lines. Each stage's nfet_01v8_lvt pair sits in an isolated p-well tied to the stage input and each pfet_01v8 pair in an n-well tied to the stage output, so no switch sees body effect at any height of the stack. The plates are cap_mim_m3_1, driven from their own rail (vdrive) by tapered inverter chains. A segmented header ramps vdrive at enable, and g5v0d10v5 pull-downs with one time constant discharge the stack at disable.
+fatstage-pump is a hard IP block for a SKY130 power-management chip. It is a four-stage Pelliconi cross-coupled charge pump that lifts the 1.7 to 1.9 V rail to about 7.5 V at 100 uA, for high-side drivers and program lines. Each stage's nfet_01v8_lvt pair sits in an isolated p-well tied to the stage input and each pfet_01v8 pair in an n-well tied to the stage output, so no switch sees body effect at any height of the stack. The plates are cap_mim_m3_1, driven from their own rail (vdrive) by two-stage inverters with low-threshold nfets. A segmented header ramps vdrive at enable, and g5v0d10v5 pull-downs with one time constant discharge the stack at disable.
 
 ## 1 Block diagram
 
@@ -32,35 +32,36 @@ When run falls the phase generator holds its last phases, one high and one low, 
 
 The pump bench (benches/pump.sp) feeds the clock through 50 Ohm with 100 ps edges and the supply through 0.5 Ohm. It enables the pump into 20 pF and a 100 uA sink, measures the loaded output from 2.5 to 2.9 us, where it stands within 0.2 % of its final value at every corner, steps the sink to zero at 2.9 us, and disables at 3.8 us from the no-load output. The ripple is the largest peak-to-peak within one clock period of the loaded window. Every terminal pair of every device in the simulated netlist is measured through the whole run, and so is the largest forward step of a stage's tub (stage input above stage output). The core is simulated from its extracted layout (capacitance only), beside pump_tubs, which holds the tub junctions that Magic does not extract. The logic's kit cells are extracted too. The phase generator, drivers, header and shutdown are schematic. The datasheet (doc/datasheet.rst) gives the full characteristics.
 
-The table below gives the figures of the clean-clone CI run of commit 38011d6 (extracted core, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic). The clean-clone CI run of commit 05355b4, whose decks differ only in the crossing measurement, gave the same figures to the printed digits.
+The table below gives the figures of the clean-clone CI run of commit 6da2ee6 (extracted core, schematic drivers and generator, `make test`) at each corner, beside the model bench of the same run (model, against the whole pump without its logic).
 
 | Figure | tt | ss_cold | ff_hot | ff_cold | Model (tt, ss_cold, ff_hot, ff_cold) | Limit |
 |---|---|---|---|---|---|---|
-| Output at 100 uA (V) | 7.77 | 7.19 | 8.28 | 8.40 | 7.74, 7.16, 8.27, 8.37 | at least 5.5; 6.0 at tt |
-| Output at 100 uA, 1.7 V supply (V) | 7.27 | 7.19 | 7.31 |  |  | at least 5.5 |
-| Model against transistors (%) |  |  |  |  | 0.26, 0.46, 0.06, 0.37 | at most 5 |
-| Output drift across the loaded window (mV) | 0.6 | 3.1 | 0.2 | 0.3 |  | at most 10 (own row) |
-| Start-up to 90 % (ns) | 1011 | 1276 | 891 | 921 |  | at most 2000 |
-| Ripple per clock period, 100 uA into 20 pF (mV) | 12.5 | 10.7 | 13.6 | 13.8 | 12.6, 10.8, 13.6, 13.9 | at most 60 |
-| Ripple over the whole loaded window (mV) | 13.3 | 14.7 | 13.9 | 14.2 |  |  |
-| Model ripple against the run without logic (%) |  |  |  |  | +1.2, -1.2, +0.0, +0.9 |  |
-| Supply power at 100 uA (mW) | 2.22 | 1.93 | 2.71 | 2.41 | 2.21, 1.91, 2.72, 2.42 | at most 4 at tt |
-| Efficiency at 100 uA (%) | 35.0 | 37.3 | 30.5 | 34.8 | 35.0, 37.4, 30.5, 34.6 | at least 30 at tt (40 stretch) |
-| Largest 1.8 V device pair, pump and sequence benches (V) | 2.20 | 2.21 | 2.17 | 2.27 |  | at most 2.0, not met (kit flip-flops) |
-| of which in the pump core (V) | 1.79 | 1.67 | 1.86 | 1.93 |  | at most 2.0 (own rows) |
+| Output at 100 uA (V) | 7.70 | 7.18 | 8.15 | 8.31 | 7.70, 7.16, 8.16, 8.29 | at least 5.5; 6.0 at tt |
+| Output at 100 uA, 1.7 V supply (V) | 7.23 | 7.18 | 7.22 |  |  | at least 5.5 |
+| Model against transistors (%) |  |  |  |  | 0.03, 0.21, 0.13, 0.19 | at most 5 |
+| Output drift across the loaded window (mV) | 1.8 | 4.8 | 0.1 | 0.1 |  | at most 10 (own row) |
+| Start-up to 90 % (ns) | 1026 | 1322 | 893 | 923 |  | at most 2000 |
+| Ripple per clock period, 100 uA into 20 pF (mV) | 12.8 | 10.5 | 15.4 | 14.3 | 12.6, 10.4, 15.2, 13.9 | at most 60 |
+| Ripple over the whole loaded window (mV) | 14.8 | 16.2 | 15.6 | 14.5 |  |  |
+| Model ripple against the run without logic (%) |  |  |  |  | -1.4, -1.6, +0.2, -2.3 |  |
+| Supply power at 100 uA (mW) | 1.70 | 1.45 | 2.06 | 1.89 | 1.68, 1.43, 2.04, 1.87 | at most 4 at tt |
+| Efficiency at 100 uA (%) | 45.4 | 49.6 | 39.6 | 43.9 | 45.8, 50.2, 39.9, 44.4 | at least 30 at tt, 40 stretch, 45 own row |
+| Drive charge a period, besides the pumped charge (pC) |  |  |  |  | 4.09, 3.18, 5.46, 4.59 | at most 4.0 at tt (own row), not met |
+| Largest 1.8 V device pair, pump and sequence benches (V) | 2.20 | 2.21 | 2.17 | 2.26 |  | at most 2.0, not met (kit flip-flops) |
+| of which in the pump core (V) | 1.68 | 1.60 | 1.76 | 1.79 |  | at most 2.0 (own rows) |
 | of which in the phase generator (V) | 1.89 | 1.83 | 1.97 | 1.98 |  | at most 2.0 (own rows) |
-| of which in the plate drivers (V) | 1.83 | 1.73 | 1.93 | 1.93 |  | at most 2.0 (own rows) |
-| of which in the driver supply (V) | 1.87 | 1.78 | 1.96 | 1.97 |  | at most 2.0 (own rows) |
-| Largest g5v0d10v5 pair (V) | 8.59 | 8.06 | 9.01 | 9.20 |  | at most 10.5 |
-| Largest forward step of a stage tub, at enable (V) | 1.59 | 1.58 | 1.39 | 1.71 |  | at most 0.3 (own rows), not met |
-| Output with no load (V) | 8.45 | 7.96 | 8.89 | 9.00 |  |  |
-| Supply current disabled, clock running (uA) | 6.33 | 5.89 | 13.17 | 6.82 |  | at most 5 at tt (own row), not met |
-| Stage node left 1.1 us after the stopped-clock disable (V) | 0.10 | 0.05 | 0.13 | 0.13 |  | -0.3 to 0.5 (own row) |
-| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.32, 0.16 | 0.27, 0.16 | 0.36, 0.21 | 0.26, 0.14 |  | below 0.5, above 0.1 (phases bench) |
+| of which in the plate drivers (V) | 1.82 | 1.73 | 1.92 | 1.92 |  | at most 2.0 (own rows) |
+| of which in the driver supply (V) | 1.86 | 1.78 | 1.95 | 1.97 |  | at most 2.0 (own rows) |
+| Largest g5v0d10v5 pair (V) | 8.49 | 8.03 | 8.86 | 9.06 |  | at most 10.5 |
+| Largest forward step of a stage tub, at enable (V) | 1.59 | 1.57 | 1.38 | 1.72 |  | at most 0.3 (own rows), not met |
+| Output with no load (V) | 8.35 | 7.93 | 8.74 | 8.87 |  |  |
+| Supply current disabled, clock running (uA) | 6.33 | 5.89 | 11.66 | 6.82 |  | at most 5 at tt (own row), not met |
+| Stage node left 1.1 us after the stopped-clock disable (V) | 0.08 | 0.05 | 0.18 | 0.16 |  | -0.3 to 0.5 (own row) |
+| Plate-drive crossing in the pump, highest and lowest (of the swing) | 0.42, 0.38 | 0.35, 0.31 | 0.46, 0.43 | 0.42, 0.33 |  | below 0.5, above 0.1 (phases bench) |
 
-The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. All four stand in signoff/pending with their reasons. In the run of commit 05355b4 the crossing measurement stopped after a few crossings, and failed at ff_cold; it is mended (design notes, section 4.13). The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws, with 100 ps and with 1 ns clock edges (lowest crossing 0.156 at ff_cold with 1 ns edges, 0.164 over the draws at tt). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
+The plate drivers are two inverter stages with low-threshold nfets, sized for efficiency (design notes, sections 2.9 to 2.11). They replaced a four-stage chain with a 120/320 um output, which gave 35.0 % at tt in the clean-clone CI run of commit 38011d6. The model bench splits its supply power into the pumped charge, the drive charge, the phase generator and the header loss at each corner (datasheet, section 4). The drive charge includes the core's parasitics and plate crossings, which take 3.5 to 3.9 pC with ideal switches as drivers, so the plan's 4.0 pC is not met after three recorded attempts (doc/attempts/drive_charge_*.rst). The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. All five stand in signoff/pending with their reasons. The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws at tt, with 100 ps and with 1 ns clock edges (0.317 to 0.456 over the corners, 0.369 to 0.395 over the draws). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
 
-CI time was measured in a clean clone of commit 38011d6 with an empty HOME, on this machine with 8 cores: 17 min 16 s of wall time and 101.8 CPU minutes in all (6,047 s of user and 58 s of system time). The clean-clone run of commit 05355b4 took 17 min 16 s and 105.1 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 55 to 65 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit 6da2ee6 with an empty HOME, on this machine with 8 cores: 18 min 23 s of wall time and 112.0 CPU minutes in all (6,654 s of user and 67 s of system time). The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 60 to 70 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
