@@ -921,3 +921,101 @@ same deck with the old four-stage drivers ran, and so did the deck with the
 levels of 100 MHz. The drive run now starts with a 5 ps step and keeps
 20 ps as its largest, which ran at 25 MHz with as many time points
 (25,223 against 25,222 for the deck without initial plate levels).
+
+7. Regulation blocks
+====================
+
+7.1 Output divider
+------------------
+
+The divider is 66 units of res_high_po (0.35 x 95 um, 95.5 kOhm each) and
+three short units that set taps 1 to 3, 6.45 MOhm at tt (5.17 MOhm at
+ss_cold, 8.06 MOhm at ff_hot), with MIM capacitors across it so that the
+selected tap follows the output. In the first cut every unit's body was on
+vss. Each unit couples about 3.4 fF from its poly to its body, and that
+charge was drawn through the string for tens of nanoseconds, so the taps
+were 7.6 % off 50 ns after an output step. Capacitors large enough to swamp
+it would have been about 40 pF. Each unit's body now goes to vout or to vss
+in proportion to its place on the string, so the string divides its own
+coupling, and small capacitor trims took the rest. On the divider bench
+(schematic) the selected tap settles within 1 % in 1.6 ns at tt and 2.5 ns
+at ss_cold, the ratios are within 0.012 % of their levels at every corner,
+and the string draws 1.05 uA at 6.75 V (1.31 uA at ss_cold), all with a
+5 fF load on sense (section 7.3 gives the figures with the comparator as
+the load). The bodies on vout need an n-well at up to 9.5 V in the layout.
+
+The string's noise is checked by a .noise run in the same bench: 131 nV/rtHz
+at 1 kHz on the 6.0 V tap at tt, the thermal noise of the 1.03 MOhm seen at
+that tap. The noise run first gave no figure. KLU refuses a noise analysis,
+so the bench switches to the sparse solver before it; the noise plots had
+to be saved by name; and meas does not read a noise plot, so the density is
+read as the sixth point of the sweep.
+
+The 6.0 V tap is at 0.2 of the output, which puts it at exactly 1.9 V with
+the output at its 9.5 V budget (1.8996 V at tt). Its switch is the largest
+1.8 V pair of the block, 1.90 to 1.92 V.
+
+7.3 The divider with the comparator as its load
+-----------------------------------------------
+
+The divider was first trimmed for a 5 fF load on sense. The comparator's
+inputs are two 8/1 um gates on each side, about 90 fF, and they kick charge
+back into sense at every clock edge. With the comparator in the divider
+bench (clocked at 100 MHz, vref from a source) sense was kicked by 145 mV
+at each edge at tt and sat 2.8 mV off its tap, and the tap was 9.6 % off 5
+ns after an output step (14 % at ss_cold). The switch pfets were widened
+from 0.84 to 4 um, so that sense recovers within a clock phase, and a 4.85
+um MIM (about 50 fF) from the string's 0.6 node to sense supplies the
+comparator's charge on an output step. A second balancing capacitor from
+vout to that node raised tap 0 by about 4 % after each level change and was
+removed.
+
+The bench now reads sense 20 ps before each clock edge, where the
+comparator samples it. The ratios are within 0.17 % at every corner, the
+highest tap is 1.898 V, but the kick is still about 70 mV and every edge
+reading drifts by 0.1 to 0.4 mV over a microsecond, against a 1 % band of
+0.2 mV, as the 6.45 MOhm string recovers from the charge that each select
+change and each kick dump. The tap settles within 1 % only 305 ns after an
+output step at tt (920 ns at ss_cold), and the row stands pending. With
+the divider as its source, the comparator's input-pair drain reaches
+2.003 V at ff_hot and 2.019 V at ff_cold, also pending. Both need a
+smaller kick on sense: an input stage that isolates sense from the latch,
+or a smaller pair with its offset kept under 10 mV. This is open work of
+the regulated mode.
+
+7.2 Regulation comparator
+-------------------------
+
+The comparator is two StrongARM latches, one evaluating while the clock is
+high and one while it is low, each with an 8/1 um nfet input pair and a
+1 um tail. An inverter on each latch output sets or resets a latch of weak
+cross-coupled inverters through nfet pull-downs, and an inverter drives
+above. Three clock inverters turn each tail on one inverter delay before the
+latch's precharge devices turn off. On the comparator bench (schematic) the
+offset over 30 fixed-seed draws is at most 6.0 mV at every corner (the
+ramp resolves the trip to 1 mV), a decision at 1 mV of overdrive is valid
+1.86 ns after the clock edge at tt and 2.22 ns at ss_cold, the supply
+current with the clock stopped is 8.5 nA at tt, and the largest 1.8 V pair
+is 1.99 V at ff_cold. The logic inverters leak about 1 uA in all at ff_hot;
+longer gates cut it to 65 nA but slowed the clock chain, so that the tail no
+longer led the precharge release and no corner gave a decision.
+
+The first cuts failed in four ways:
+
+- A NAND latch on the latch outputs loaded them unequally with its state,
+  which pushed decisions within 2 mV towards the held answer. Each output
+  now drives one inverter, whose input is precharged high before every
+  decision.
+- A NOR3 latch had inner nodes of its pfet stack kicked to 2.04 V at tt.
+  The cross-coupled latch with nfet pull-downs replaced it.
+- With bare junctions the kit model's charge partition drew channel charge
+  from the floating input-pair drains when the tail turned on, and the
+  drains rose 0.3 to 0.5 V past vdd (2.19 to 2.33 V at tt). Each drain now
+  carries a 51 fF MOS capacitor, and the tail turns on before the precharge
+  switches off.
+- The high latch output was coupled up to 1.89 V during precharge by the
+  latch nfet that it gates as the other side rose. An equaliser pfet and
+  8.5 fF on each output hold it.
+
+In the measure, `let x = a < b` is read by ngspice as an output redirect, so
+the comparisons use lt and gt.
