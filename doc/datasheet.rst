@@ -604,3 +604,10 @@ attempts.
 
 The efficiency rows are met at tt: 45.4 % against 30 %, the stretch row's
 40 % and the project's own 45 %.
+
+The first blocks of a regulated mode, an output divider and a clocked
+comparator (design notes, section 7), are built on benches of their own
+and are not part of the pump yet. Two of their rows stand open: the divider
+settles too slowly with the comparator's kick on its tap, and the
+comparator's largest pair reaches 2.02 V at ff_cold with the divider as its
+source.
