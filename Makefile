@@ -65,7 +65,7 @@ include model/model.mk
 # printed and fails when the simulation does; `make test` judges the rows.
 bench: all
 	@echo "bench: whole pump at tt (logic, extracted core), 4.8 us from enable to idle;"
-	@echo "bench: one ngspice run of about 10 to 15 minutes, figures printed at its end"
+	@echo "bench: one ngspice run of about 6 to 10 minutes, figures printed at its end"
 	signoff sim benches/main.toml pump --corner tt
 
 # ------------------------------------------------------------------ tests ---

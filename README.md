@@ -83,7 +83,7 @@ CI time was measured in a clean clone of commit d53f6e3 with an empty HOME, on t
 
 The sign-off command `signoff` is a tool that the project needs, next to ngspice, Yosys, Icarus Verilog, OpenROAD with its stock flow scripts, GNU make and Python 3 with pytest, NumPy and Matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures. The simulation is one ngspice run of about 6 minutes on an idle machine, which prints nothing until it ends; in a clean clone of commit 6a7f8c1 with an empty HOME the whole job took 6 min 54 s on this machine. The job ends with status 0 once the figures are printed, whether or not they meet the rows (it runs benches/main.toml, which holds no rows), and fails when a build step or the simulation fails:
+Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures. The simulation is one ngspice run of about 6 to 10 minutes, which prints nothing until it ends; in clean clones with an empty HOME the whole job took 6 min 54 s (commit 6a7f8c1) and 9 min 34 s (commit 9902eee) on this machine. The job ends with status 0 once the figures are printed, whether or not they meet the rows (it runs benches/main.toml, which holds no rows), and fails when a build step or the simulation fails:
 
     make bench
 
