@@ -86,7 +86,13 @@ end
 * leave sense slightly apart. The settling time is the time from the step to
 * the first edge from which every later edge reads within 1 % of the step
 * from its final value. A tap that moves against vout, or not at all, fails.
-let settle = vector(8)
+let step_count = 0
+foreach t_step $t_steps
+  let step_count = step_count + 1
+end
+let settle = vector(step_count)
+let ups = 0
+let downs = 0
 let edges = floor($t_hold / $t_half + 0.5)
 let index = 0
 foreach t_step $t_steps
@@ -107,6 +113,12 @@ foreach t_step $t_steps
   let rise = final_$step - before_$step
   let vout_rise = vout_final_$step - vout_before_$step
   let settle[index] = -1
+  if vout_rise > 0
+    let ups = ups + 1
+  end
+  if vout_rise < 0
+    let downs = downs + 1
+  end
   if rise * vout_rise > 0 & final_other_$step > -1e8 & abs(edges / 2 - floor(edges / 2)) < 0.01
     let band = 0.01 * abs(rise)
     let settle[index] = $t_hold
@@ -132,8 +144,8 @@ foreach t_step $t_steps
   end
   let index = index + 1
 end
-if index <> 8
-  echo "measure failed: eight steps expected"
+if ups < 1 | downs < 1
+  echo "measure failed: an up and a down step expected"
   let missing = missing + 1
 end
 let settle_ns = 1e9 * vecmax(settle)

@@ -955,34 +955,6 @@ The 6.0 V tap is at 0.2 of the output, which puts it at exactly 1.9 V with
 the output at its 9.5 V budget (1.8996 V at tt). Its switch is the largest
 1.8 V pair of the block, 1.90 to 1.92 V.
 
-7.3 The divider with the comparator as its load
------------------------------------------------
-
-The divider was first trimmed for a 5 fF load on sense. The comparator's
-inputs are two 8/1 um gates on each side, about 90 fF, and they kick charge
-back into sense at every clock edge. With the comparator in the divider
-bench (clocked at 100 MHz, vref from a source) sense was kicked by 145 mV
-at each edge at tt and sat 2.8 mV off its tap, and the tap was 9.6 % off 5
-ns after an output step (14 % at ss_cold). The switch pfets were widened
-from 0.84 to 4 um, so that sense recovers within a clock phase, and a 4.85
-um MIM (about 50 fF) from the string's 0.6 node to sense supplies the
-comparator's charge on an output step. A second balancing capacitor from
-vout to that node raised tap 0 by about 4 % after each level change and was
-removed.
-
-The bench now reads sense 20 ps before each clock edge, where the
-comparator samples it. The ratios are within 0.17 % at every corner, the
-highest tap is 1.898 V, but the kick is still about 70 mV and every edge
-reading drifts by 0.1 to 0.4 mV over a microsecond, against a 1 % band of
-0.2 mV, as the 6.45 MOhm string recovers from the charge that each select
-change and each kick dump. The tap settles within 1 % only 305 ns after an
-output step at tt (920 ns at ss_cold), and the row stands pending. With
-the divider as its source, the comparator's input-pair drain reaches
-2.003 V at ff_hot and 2.019 V at ff_cold, also pending. Both need a
-smaller kick on sense: an input stage that isolates sense from the latch,
-or a smaller pair with its offset kept under 10 mV. This is open work of
-the regulated mode.
-
 7.2 Regulation comparator
 -------------------------
 
@@ -1019,3 +991,37 @@ The first cuts failed in four ways:
 
 In the measure, `let x = a < b` is read by ngspice as an output redirect, so
 the comparisons use lt and gt.
+
+7.3 The divider with the comparator as its load
+-----------------------------------------------
+
+The divider was first trimmed for a 5 fF load on sense. The comparator's
+inputs are two 8/1 um gates on each side, about 90 fF, and they kick charge
+back into sense at every clock edge. With the comparator in the divider
+bench (clocked at 100 MHz, vref from a source) sense was kicked by 145 mV
+at each edge at tt and sat 2.8 mV off its tap, and the tap was 9.6 % off 5
+ns after an output step (14 % at ss_cold). The switch pfets were widened
+from 0.84 to 4 um, so that sense recovers within a clock phase, and a 4.85
+um MIM (about 50 fF) from the string's 0.6 node to sense supplies the
+comparator's charge on an output step. A second balancing capacitor from
+vout to that node raised tap 0 by about 4 % after each level change and was
+removed.
+
+The bench reads sense 20 ps before each clock edge, where the comparator
+samples it. In the pump the level is taken only while the pump is disabled,
+and the comparator runs on every edge, so the bench sets each select with
+the clock running and times its output steps only after the string has
+settled (6 us after the clock starts and 5 us after a select change, on the
+6.0 and 6.75 V taps). Taps 1 and 2 are checked for their ratio only. The
+ratios are within 0.2 % at every corner and the highest tap is 1.898 V. The
+kick is still about 70 mV at each edge, and the tap settles within 1 % in
+5 ns at tt but only after 165, 310 and 285 ns at ss_cold, ff_hot and
+ff_cold, from a tail of 1 to 2 % of the step at tap 3 that moves with the
+corner. With the divider as its source, the comparator's input-pair drain
+reaches 2.003 V at ff_hot and 2.019 V at ff_cold. Both rows stand pending.
+The attempts are recorded in doc/attempts/divider_settle_kick.rst: smaller
+4/1 um pairs with wider drain precharge devices and new trims met the
+stress row and settled in 10 ns at ss_cold, but raised the worst offset to
+10.01 mV at ff_hot and were not kept. Both rows need a smaller kick on
+sense: an input stage that isolates sense from the latches, or a much lower
+ladder impedance. This is open work of the regulated mode.

@@ -102,3 +102,16 @@ def test_vout_below_budget_fails(ngspice):
     code, log, figures = ngspice(case().replace("16.3u    9.5   18u      9.5", "16.3u    8.0   18u      8.0"))
     assert "tap_max_v" not in figures
     assert "measure failed: vout is not at its 9.5 V budget" in log
+
+
+def test_steps_one_way_only_fail(ngspice):
+    code, log, figures = ngspice(case().replace("set t_steps     = ( 2u 3u 6u 7u 10u 11u 14u 15u )",
+                                                "set t_steps     = ( 2u 6u 10u 14u )"))
+    assert "settle_ns" not in figures
+    assert "measure failed: an up and a down step expected" in log
+
+
+def test_two_steps_suffice(ngspice):
+    code, log, figures = ngspice(case(tau_up=1.0, tau_down=0.5).replace(
+        "set t_steps     = ( 2u 3u 6u 7u 10u 11u 14u 15u )", "set t_steps     = ( 14u 15u )"))
+    assert figures["settle_ns"] == pytest.approx(first_edge_after(math.log(100)), abs=0.005)
