@@ -61,23 +61,23 @@ The table below gives the figures of the clean-clone CI run of commit 6da2ee6 (e
 
 The plate drivers are two inverter stages with low-threshold nfets, sized for efficiency (design notes, sections 2.9 to 2.11). They replaced a four-stage chain with a 120/320 um output, which gave 35.0 % at tt in the clean-clone CI run of commit 38011d6. The model bench splits its supply power into the pumped charge, the drive charge, the phase generator and the header loss at each corner (datasheet, section 4). The drive charge includes the core's parasitics and plate crossings, which take 3.5 to 3.9 pC with ideal switches as drivers, so the plan's 4.0 pC is not met after three recorded attempts (doc/attempts/drive_charge_*.rst). The kit cells of the logic hold the 1.8 V stress row open, out of reach with this cell library: no flip-flop of sky130_fd_sc_hd that could replace the logic's dfrtp_1 holds 2.0 V at every corner on a bench of its own (doc/attempts/stress_1v8_flip_flop_survey.rst). The tub junction of stage 1 is forward-biased at every enable, because the input switch lifts v0 to the rail before the stack has charged, and three start-up changes tried against it are recorded in doc/attempts. The disabled current stays above its own row. These five stand in signoff/pending with their reasons, beside two rows of the regulated mode's first blocks (below). The phases bench (the generator and drivers into the drawn core) holds the plate crossing below half the swing and above a tenth of it, with no overlap, at every corner and in 20 fixed-seed draws at tt, with 100 ps and with 1 ns clock edges (0.317 to 0.456 over the corners, 0.369 to 0.395 over the draws). The core bench carries the locked rows core_output at every corner and core_output_mismatch over ten draws in signoff/pump_core.toml, on the extracted core (SIGNOFF PASS).
 
-The regulated mode (architecture, section 9.2) has its first two blocks built and judged on block benches of their own. They are not yet part of pump_top, so every figure above is the free-running pump's, and the clean-clone CI run of commit d53f6e3, which added them, gave the same free-running figures. The divider bench loads the output divider with the clocked comparator and reads sense just before each clock edge. The comparator bench drives sense from a source. Their figures in the clean-clone CI run of commit d53f6e3 (schematic) are listed below.
+The regulated mode (architecture, section 9.2) has its first two blocks built and judged on block benches of their own. They are not yet part of pump_top, so every figure above is the free-running pump's, and the clean-clone CI runs of commits d53f6e3 and aac9446, which added them, gave the same free-running figures. The divider bench loads the output divider with the clocked comparator, times its output steps once the string has settled with the clock running (the level is taken only while the pump is disabled), and reads sense just before each clock edge. The comparator bench drives sense from a source. Their figures in the clean-clone CI run of commit aac9446 (schematic) are listed below.
 
 | Figure | tt | ss_cold | ff_hot | ff_cold | Limit (own rows) |
 |---|---|---|---|---|---|
-| Divider ratio, largest error over the four levels (%) | 0.03 | 0.17 | 0.10 | 0.04 | at most 0.5 |
+| Divider ratio, largest error over the four levels (%) | 0.05 | 0.19 | 0.10 | 0.08 | at most 0.5 |
 | Highest tap with the output at 9.5 V (V) | 1.894 | 1.898 | 1.891 | 1.894 | at most 1.9 |
 | String current at 6.75 V (uA) | 1.02 | 1.27 | 0.80 | 0.89 | at most 1.5 |
-| Tap within 1 % after an output step (ns) | 305 | 920 | 450 | 435 | at most 5, not met |
+| Tap within 1 % after an output step (ns) | 4.98 | 165 | 310 | 285 | at most 5, not met |
 | Kick of sense at a clock edge (mV) | 71 | 73 | 70 | 72 |  |
 | Largest 1.8 V pair of the comparator, divider as source (V) | 1.91 | 1.91 | 2.003 | 2.019 | at most 2.0, not met |
 | Comparator offset, worst of 30 draws (mV) | 6.0 | 6.0 | 6.0 | 6.0 | at most 10 |
 | Comparator decision at 1 mV of overdrive (ns) | 1.86 | 2.22 | 1.68 | 1.40 | at most 2.5 |
 | Comparator current with the clock stopped (nA) | 8.5 | 6.0 | 1058 | 5.6 | at most 100 at tt |
 
-The comparator's kick and the divider's slow recovery from it are the open work of the regulated mode (design notes, section 7.3).
+The comparator's kick and the divider's slow recovery from it are the open work of the regulated mode (design notes, section 7.3, and doc/attempts/divider_settle_kick.rst).
 
-CI time was measured in a clean clone of commit d53f6e3 with an empty HOME, on this machine with 8 cores: 20 min 55 s of wall time and 137.2 CPU minutes in all (8,131 s of user and 103 s of system time). The clean-clone run of commit 6da2ee6, before the regulation blocks, took 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
