@@ -43,15 +43,12 @@ extracted: build/extracted/cells.done build/extracted/pump_core.spice
 # ----------------------------------------------------------- stress pairs ---
 STRESS_BENCHES := pump sequence phases supply divider comparator
 
-build/stress/%_stress.spice: benches/%.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
-	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . -o $@
-
 # The divider holds no g5v0d10v5 device and the comparator only 1.8 V ones.
-build/stress/divider_stress.spice: benches/divider.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
-	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . --classes 1v8,mim -o $@
+STRESS_CLASSES_divider    := --classes 1v8,mim
+STRESS_CLASSES_comparator := --classes 1v8
 
-build/stress/comparator_stress.spice: benches/comparator.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
-	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . --classes 1v8 -o $@
+build/stress/%_stress.spice: benches/%.sp spice/*.spice build/extracted/cells.done build/extracted/pump_core.spice scripts/stress_list.py
+	$(PYTHON) scripts/stress_list.py $< spice/*.spice build/extracted/*.spice --root . $(STRESS_CLASSES_$*) -o $@
 
 stress: $(STRESS_BENCHES:%=build/stress/%_stress.spice)
 

@@ -74,7 +74,7 @@ def settling_factor(period, tau_n, tau_p):
 
 
 def drive_swing(parameters, load, vdd, clock):
-    """Plate swing, supply node and supply current at a load and clock.
+    """Plate swing, supply node, supply and header current at a load and clock.
 
     The header carries the charge that every stage passes through its
     plates and, each period, the drivers' own charge.
@@ -83,7 +83,7 @@ def drive_swing(parameters, load, vdd, clock):
     supply = load + header + clock * parameters["phase_charge_c"]
     vdd_node = vdd - parameters["supply_ohm"] * supply
     vdrive = vdd_node - parameters["header_ohm"] * header
-    return vdrive - parameters["drive_loss_v"], vdd_node, supply
+    return vdrive - parameters["drive_loss_v"], vdd_node, supply, header
 
 
 def stage_gain(stage, swing, load, clock):
@@ -144,7 +144,7 @@ def evaluate(parameters, load, vdd=None, clock=None):
         raise ModelError("load, supply and clock must be positive")
     stages = checked["stages"]
 
-    swing, vdd_node, supply = drive_swing(checked, load, vdd, clock)
+    swing, vdd_node, supply, header = drive_swing(checked, load, vdd, clock)
     v0 = vdd_node - checked["input_ohm"] * load
     nodes = [v0]
     for stage in stages:
@@ -156,7 +156,6 @@ def evaluate(parameters, load, vdd=None, clock=None):
     supply_w = vdd * supply
     if supply_w <= 0 and load > 0:
         raise ModelError(f"the parameters give a supply power of {supply_w:g} W")
-    header = STAGES * load + clock * checked["drive_charge_c"]
     return {
         "vout_v": nodes[-1],
         "vout_eq4_v": vout_eq4,
