@@ -1012,7 +1012,8 @@ samples it. In the pump the level is taken only while the pump is disabled,
 and the comparator runs on every edge, so the bench sets each select with
 the clock running and times its output steps only after the string has
 settled (6 us after the clock starts and 5 us after a select change, on the
-6.0 and 6.75 V taps). Taps 1 and 2 are checked for their ratio only. The
+6.0 and 6.75 V taps). Taps 1 and 2 are checked for their ratio only. In
+the clean-clone CI run of commit aac9446 (divider bench, schematic) the
 ratios are within 0.2 % at every corner and the highest tap is 1.898 V. The
 kick is still about 70 mV at each edge, and the tap settles within 1 % in
 5 ns at tt but only after 165, 310 and 285 ns at ss_cold, ff_hot and
