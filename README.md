@@ -77,7 +77,7 @@ The regulated mode (architecture, section 9.2) has its first two blocks built an
 
 The comparator's kick and the divider's slow recovery from it are the open work of the regulated mode (design notes, section 7.3, and doc/attempts/divider_settle_kick.rst).
 
-CI time was measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes, an estimate from the CPU time that was not run.
+CI time was measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit 90b0d5a, which changes only the model's code and a Makefile rule, took 19 min 30 s and 123.2 CPU minutes with the same figures; that of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes, an estimate from the CPU time that was not run.
 
 ## 3 Use
 
