@@ -463,9 +463,10 @@ register but the synchroniser is clocked through a clock gate that is closed
 while the pump is disabled and again once ready has risen. The gate opens
 again if run, ready or the count is upset, so the registers return to the
 settled state. An upset of the count's top bit drops ready for about 125
-cycles while the header stays on, and more than 50 upsets of run or ready
-within one enable period wrap the count, which turns the header off and
-runs the soft start again.
+cycles, and the last two header segments are off until the count climbs
+back past 80 and 96, which lowers the plate swing meanwhile. More than 50
+upsets of run or ready within one enable period wrap the count, which turns
+the header off and runs the soft start again.
 
 The following limits of use were found in the design review of the
 held-phase sequence (design review record, section 3).

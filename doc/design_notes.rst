@@ -20,9 +20,9 @@ model, its series resistance divided by the drawn area is about 15 pOhm, so
 the diode adds an internal node with a conductance near 1e11 S between two
 live nodes. The first pump bench stalled the same way at 91 ns. The junction
 is carried in pump_stage and pump_stage_stacked as its kit capacitance at
-1.4 V reverse bias (24 fF). The junction never conducts forward in normal
-operation, because the stage output stays above its input, and the one-tau
-discharge keeps that order while the stack falls. The substrate diode
+1.4 V reverse bias (24 fF). The junction is forward-biased at every enable
+(datasheet, section 7), and the capacitance carries no forward current, so
+the benches show the forward step but not its current. The substrate diode
 (ps2dn) keeps the kit model, because one of its ends is the ground node.
 
 1.2 Guessed initial voltages latch the stack

@@ -294,10 +294,10 @@ The findings are listed in the following table.
      - None.
 
 An upset of the count's top bit while settled drops ready for about 125
-cycles while every segment stays on, which is the intended recovery and is
-stated in the datasheet. The reader found no fault in the normal sequence,
-in the header turning on one cycle earlier after run, in a disable and
-re-enable after any edge, or in clock stops and resets.
+cycles, and the last two header segments are off until the count climbs
+back past 80 and 96; the datasheet states it. The reader found no fault in
+the normal sequence, in the header turning on one cycle earlier after run,
+in a disable and re-enable after any edge, or in clock stops and resets.
 
 4. Review of the header ramp for ff_cold
 ========================================

@@ -12,8 +12,10 @@
 * p-well to deep n-well
 * The kit pw2dn model has a series resistance of 15 pOhm at this area, and
 * between two live nodes it drives ngspice to femtosecond steps. The junction
-* is therefore carried as its kit capacitance at 1.4 V reverse bias. It never
-* conducts forward, because each stage output stays above its input.
+* is therefore carried as its kit capacitance at 1.4 V reverse bias. The
+* junction is forward-biased at every enable (datasheet, section 7), and this
+* capacitance carries no forward current, so the benches show the forward
+* step but not its current.
 CPW1 v0 v1   24f
 CPW2 v1 v2   24f
 CPW3 v2 v3   24f
