@@ -77,13 +77,13 @@ The regulated mode (architecture, section 9.2) has its first two blocks built an
 
 The comparator's kick and the divider's slow recovery from it are the open work of the regulated mode (design notes, section 7.3, and doc/attempts/divider_settle_kick.rst).
 
-CI time was measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit 90b0d5a, which changes only the model's code and a Makefile rule, took 19 min 30 s and 123.2 CPU minutes with the same figures; that of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes, an estimate from the CPU time that was not run.
+The last clean-clone CI run, of commit 2be9e37 (document wording only, the same simulations as commit 90b0d5a), with an empty HOME on this machine's 8 cores, took 52 min 32 s of wall time and 339.9 CPU minutes (20,222 s of user and 174 s of system time), with the same verdicts and figures as the runs below: the machine ran the same work about 2.7 times slower per core that day, and at that speed CI is over its budgets of 30 minutes on 8 cores and about 150 core-minutes. CI time was also measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit 90b0d5a, which changes only the model's code and a Makefile rule, took 19 min 30 s and 123.2 CPU minutes with the same figures; that of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes at the speed of the earlier runs and about 170 minutes at that of the run of commit 2be9e37, estimates from the CPU time that were not run.
 
 ## 3 Use
 
 The sign-off command `signoff` is a tool that the project needs, next to ngspice, Yosys, Icarus Verilog, OpenROAD with its stock flow scripts, GNU make and Python 3 with pytest, NumPy and Matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures. The simulation is one ngspice run of about 6 to 10 minutes, which prints nothing until it ends; in clean clones with an empty HOME the whole job took 6 min 54 s (commit 6a7f8c1) and 9 min 34 s (commit 9902eee) on this machine. The job ends with status 0 once the figures are printed, whether or not they meet the rows (it runs benches/main.toml, which holds no rows), and fails when a build step or the simulation fails:
+Magic, Netgen and KLayout draw and check the core. Two commands do all the set-up. The main job builds the logic netlist, the drawn core and its extraction and the stress lists, and runs the pump bench at the typical corner, printing its figures. The simulation is one ngspice run of about 6 to 10 minutes, which prints nothing until it ends; in clean clones with an empty HOME the whole job took 6 min 54 s (commit 6a7f8c1), 9 min 34 s (commit 9902eee) and 18 min 50 s (commit 2be9e37, on the day that CI ran 2.7 times slower) on this machine. The job ends with status 0 once the figures are printed, whether or not they meet the rows (it runs benches/main.toml, which holds no rows), and fails when a build step or the simulation fails:
 
     make bench
 
