@@ -77,7 +77,7 @@ The regulated mode (architecture, section 9.2) has its first two blocks built an
 
 The comparator's kick and the divider's slow recovery from it are the open work of the regulated mode (design notes, section 7.3, and doc/attempts/divider_settle_kick.rst).
 
-The last clean-clone CI run, of commit 2be9e37 (document wording only, the same simulations as commit 90b0d5a), with an empty HOME on this machine's 8 cores, took 52 min 32 s of wall time and 339.9 CPU minutes (20,222 s of user and 174 s of system time), with the same verdicts and figures as the runs below: the machine ran the same work about 2.7 times slower per core that day, and at that speed CI is over its budgets of 30 minutes on 8 cores and about 150 core-minutes. CI time was also measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit 90b0d5a, which changes only the model's code and a Makefile rule, took 19 min 30 s and 123.2 CPU minutes with the same figures; that of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes at the speed of the earlier runs and about 170 minutes at that of the run of commit 2be9e37, estimates from the CPU time that were not run.
+The last clean-clone CI runs, of commits 2be9e37 and f6d32cf (document wording only, the same simulations as commit 90b0d5a), with an empty HOME on this machine's 8 cores, took 52 min 32 s of wall time and 339.9 CPU minutes (20,222 s of user and 174 s of system time), and 45 min 40 s and 301.2 CPU minutes (17,919 s and 153 s), with the same verdicts and figures as the runs below: the machine ran the same work about 2.4 to 2.8 times slower per core that day, and at that speed CI is over its budgets of 30 minutes on 8 cores and about 150 core-minutes. CI time was also measured in a clean clone of commit aac9446 with an empty HOME, on this machine with 8 cores: 20 min 41 s of wall time and 134.7 CPU minutes in all (7,983 s of user and 99 s of system time). The clean-clone run of commit 90b0d5a, which changes only the model's code and a Makefile rule, took 19 min 30 s and 123.2 CPU minutes with the same figures; that of commit d53f6e3 took 20 min 55 s and 137.2 CPU minutes, and that of commit 6da2ee6, before the regulation blocks, 18 min 23 s and 112.0 CPU minutes; the comparator's 30 draws at four corners add about 13 CPU minutes. The ten whole-pump runs (the pump bench at four corners and at 1.7 V at tt and ff_hot, and the sequence bench at four corners) take most of it, about 7 to 8 CPU minutes each. On a 2-core machine the same work would take about 70 to 80 minutes at the speed of the earlier runs and about 170 minutes at that of the run of commit 2be9e37, estimates from the CPU time that were not run.
 
 ## 3 Use
 
